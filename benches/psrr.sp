@@ -1,0 +1,45 @@
+* Supply rejection at 10 mA
+.include cells/krest_idle.spice
+
+* supply with ac, reference and 10 mA load
+vsupply vin_source 0 dc {vdd} ac 1
+rsupply vin_source vin 0.1
+vreference vref_source 0 1.2
+rreference vref_source vref 10k
+xdut vin vout vref 0 krest_idle
+iload vout 0 10m
+cload vout esr_node 1u
+resr esr_node 0 0.1
+
+* guess the divider and the pass gate, because res_xhigh_po has false
+* operating points of kilovolts that a poor first guess can fall into
+.nodeset v(vout)=1.8 v(xdut.xcore.fb)=1.2 v(xdut.gate)={vdd - 0.9} v(xdut.xcore.amp_out)={vdd - 2.0}
++ v(xdut.xcore.xdivider.xr1.t1)=1.8 v(xdut.xcore.xdivider.xr1.t2)=1.5
++ v(xdut.xcore.xdivider.xr2.t1)=1.5 v(xdut.xcore.xdivider.xr2.t2)=1.2
++ v(xdut.xcore.xdivider.xr3.t1)=1.2 v(xdut.xcore.xdivider.xr3.t2)=0.9
++ v(xdut.xcore.xdivider.xr4.t1)=0.9 v(xdut.xcore.xdivider.xr4.t2)=0.6
++ v(xdut.xcore.xdivider.xr5.t1)=0.6 v(xdut.xcore.xdivider.xr5.t2)=0.3
++ v(xdut.xcore.xdivider.xr6.t1)=0.3 v(xdut.xcore.xdivider.xr6.t2)=0
+
+.control
+set num_threads=1
+
+* operating point; where gmin stepping lands on a false state, retry with
+* source stepping alone, and print no figure where both fail. Later analyses
+* start from this solution, so the first Newton pass is turned back on.
+op
+if abs(v(xdut.xcore.fb) - 1.2) > 0.1
+  echo "operating point: false state, retrying with source stepping"
+  option noopiter gminsteps=0
+  op
+  option noopiter=0
+end
+if abs(v(xdut.xcore.fb) - 1.2) > 0.1
+  echo "operating point: no valid state found"
+  quit 1
+end
+ac lin 1 1k 1k
+let psrr_1khz_db = -db(v(vout) / v(vin_source))
+print psrr_1khz_db
+.endc
+.end

@@ -1,0 +1,87 @@
+* Loop stability by Tian's method
+.include cells/krest_idle.spice
+.param esr=0.01 iload=0
+
+* supply, reference and load
+vsupply vin_source 0 {vdd}
+rsupply vin_source vin 0.1
+vreference vref_source 0 1.2
+rreference vref_source vref 10k
+xdut vin vout pass_drain buffer_out gate vref 0 krest_idle_core
+iload vout 0 {iload}
+cload vout esr_node 1u
+resr esr_node 0 {esr}
+
+* probes at the pass drain and at the pass gate
+vprobe_out vout pass_drain dc 0 ac 0
+iprobe_out 0 vout dc 0 ac 0
+vprobe_gate gate buffer_out dc 0 ac 0
+iprobe_gate 0 gate dc 0 ac 0
+
+* guess the divider and the pass gate, because res_xhigh_po has false
+* operating points of kilovolts that a poor first guess can fall into
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(gate)={vdd - 0.9} v(xdut.amp_out)={vdd - 2.0}
++ v(xdut.xdivider.xr1.t1)=1.8 v(xdut.xdivider.xr1.t2)=1.5
++ v(xdut.xdivider.xr2.t1)=1.5 v(xdut.xdivider.xr2.t2)=1.2
++ v(xdut.xdivider.xr3.t1)=1.2 v(xdut.xdivider.xr3.t2)=0.9
++ v(xdut.xdivider.xr4.t1)=0.9 v(xdut.xdivider.xr4.t2)=0.6
++ v(xdut.xdivider.xr5.t1)=0.6 v(xdut.xdivider.xr5.t2)=0.3
++ v(xdut.xdivider.xr6.t1)=0.3 v(xdut.xdivider.xr6.t2)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* operating point; where gmin stepping lands on a false state, retry with
+* source stepping alone, and print no figure where both fail. Later analyses
+* start from this solution, so the first Newton pass is turned back on.
+op
+if abs(v(xdut.fb) - 1.2) > 0.1
+  echo "operating point: false state, retrying with source stepping"
+  option noopiter gminsteps=0
+  op
+  option noopiter=0
+end
+if abs(v(xdut.fb) - 1.2) > 0.1
+  echo "operating point: no valid state found"
+  quit 1
+end
+
+* voltage then current injection at vout
+alter vprobe_out acmag = 1
+ac dec 40 0.001 1g
+let forward = v(vout)
+let back = v(pass_drain)
+let amp_gain_db = db(mag(v(xdut.amp_out) / v(xdut.fb))[0])
+print amp_gain_db
+set voltage_plot = $curplot
+alter vprobe_out acmag = 0
+alter iprobe_out acmag = 1
+ac dec 40 0.001 1g
+let probe_current = i(vprobe_out)
+alter iprobe_out acmag = 0
+let tv = -{$voltage_plot}.back / {$voltage_plot}.forward
+let ti = probe_current / (1 - probe_current)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_vout.dat loop_re loop_im
+
+* voltage then current injection at the gate
+alter vprobe_gate acmag = 1
+ac dec 40 0.001 1g
+let forward = v(gate)
+let back = v(buffer_out)
+set voltage_plot = $curplot
+alter vprobe_gate acmag = 0
+alter iprobe_gate acmag = 1
+ac dec 40 0.001 1g
+let probe_current = i(vprobe_gate)
+let tv = -{$voltage_plot}.back / {$voltage_plot}.forward
+let ti = probe_current / (1 - probe_current)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_gate.dat loop_re loop_im
+.endc
+.end

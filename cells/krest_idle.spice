@@ -1,0 +1,24 @@
+* Kresta-idle regulator top
+
+* core with the two loop-break points open: the pass drain (pass_drain
+* against vout) and the pass gate (buffer_out against gate)
+.subckt krest_idle_core vin vout pass_drain buffer_out gate vref gnd
+xbias vin gnd vcasn amp_source amp_sink buffer_source krest_bias
+xamp vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
+xbuffer vin gnd amp_out buffer_out sense_buffer buffer_source krest_buffer
+xpass vin gate pass_drain sense_buffer sense_amp krest_pass
+xdivider vout fb gnd krest_divider
+
+* wire loads
+cw_amp_out amp_out gnd 10f
+cw_gate gate gnd 150f
+cw_fb fb gnd 20f
+cw_sense_amp sense_amp gnd 20f
+cw_sense_buffer sense_buffer gnd 20f
+cw_vcasn vcasn gnd 20f
+.ends krest_idle_core
+
+* regulator as delivered, loops closed
+.subckt krest_idle vin vout vref gnd
+xcore vin vout vout gate gate vref gnd krest_idle_core
+.ends krest_idle

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of Kresta-idle was reviewed twice by reading it against the
+specification. Each finding below was worked through by hand or by a short
+simulation before it was entered. Rows R1 to R7, N1 and N2 come from the
+first review, rows C1 to C5 from the second. A row whose covering run is
+not met yet is listed in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - With an NMOS input pair, Cc ran to a folding node near vin and had
+       to charge to vin minus 2 V through 150 nA, so a 100 us ramp to
+       3.6 V overshot to about 3 V.
+     - Serious
+     - PMOS input pair folded into NMOS sinks. Cc runs from vout to the
+       output-side NMOS folding node near 0.45 V and holds about 1.35 V
+       at every supply, so an empty Cc acts as a soft start.
+     - Rows startup_settling and startup_overshoot at both loads and
+       every corner. The 10 ms ramp is ``make ramp-10ms``.
+   * - R2
+     - Above gm_c/Cc the path vout, Cc, cascode, amp_out, buffer, pass
+       closes a local loop with two integrators, which rings at mid and
+       full load.
+     - Serious
+     - Confirmed in simulation (design note 3). The plan's fix, sense
+       current in both sinks, fails as C1 shows, and a fix that keeps the
+       mirror's current static is still open.
+     - Rows phase_margin and phase_margin_gate at 24 points per corner,
+       and the load_step rows at 10 mOhm.
+   * - R3
+     - The light-load margin holds only for a no-load amplifier gain of
+       54 to 62 dB with C_amp near 0.1 pF.
+     - Serious
+     - The mirror load is not cascoded and two 20 um sections set the
+       gain. The gain is printed as ``amp_gain_db`` by the regulation
+       bench at every corner.
+     - Row phase_margin at 0, 1 and 3 uA, figure regulation.amp_gain_db.
+   * - R4
+     - Sized for a 1.2 V gate, the pass needed 1.33 V at ss, 0 C and
+       3.0 V, above the buffer's floor once body effect was counted.
+     - Serious
+     - The follower's n-well is tied to its source. The pass is 6 mm at
+       0.5 um and carries 50 mA at ss, 0 C and 3.0 V with its gate at
+       1.57 V, against a floor of 1.36 V.
+     - Row dropout, figures dropout.gate_v and buffer_step.floor_v.
+   * - R5
+     - Weak-inversion sinks and mirrors would add 1.9 % of output error
+       at 3 sigma.
+     - Minor
+     - Sinks and mirror run in strong inversion with 20 um and 40 um
+       channels.
+     - Row accuracy, 30 samples at three corners.
+   * - R6
+     - The folding-node pole was only twice the crossover with an NMOS
+       pair.
+     - Minor
+     - Fixed by the PMOS pair of R1 with NMOS cascodes.
+     - Row phase_margin.
+   * - R7
+     - A transient regulation bench would take about 40 minutes of the
+       CI time.
+     - Minor
+     - The regulation bench uses a DC sweep.
+     - The CI time that ``.ci/run`` prints.
+   * - N1
+     - Amplifier offset alone breaking 3 %.
+     - Not adopted
+     - The estimate used an older mismatch figure. The kit's combined
+       models give 8.2 mV um and 12 mV um, so the input pair's 320 um2
+       gives 0.65 mV.
+     - Row accuracy.
+   * - N2
+     - res_xhigh_po has a temperature coefficient that ngspice drops.
+     - Not adopted
+     - The simulated drift is stated beside the drift from the model's
+       tc1. It is not a circuit fault.
+     - Row bias_startup at the fast corner.
+   * - C1
+     - Sense current in the sinks flows through the PMOS mirror, so the
+       gain falls at full load and the mirror's mismatch and drain
+       voltage difference exceed what the 100 nA pair can steer.
+     - Serious
+     - Confirmed. With 1/50 of the sense current in each sink the
+       regulator lost regulation at 50 mA in a transient and had a
+       latched DC state with the pass fully on. The share was removed.
+       The suggested regulated cascode was analysed and not built: its
+       own loop has the pole gm_c/Cc, so it cannot lower the folding
+       node's impedance above that frequency.
+     - Design note 1, rows regulation and accuracy.
+   * - C2
+     - The loop through sense_amp, the sinks and the mirror bypasses
+       vout, so a probe at vout cannot see it.
+     - Serious
+     - Confirmed while the share was in: the gate probe read -22 to -40
+       degrees at 1 and 10 mA where the vout probe read 80 to 108. The
+       share is removed, and the gate probe stays as a row of its own.
+     - Row phase_margin_gate.
+   * - C3
+     - Whole-circuit rows run on the schematic leaves, and drawn leaves
+       lose their estimated wire loads.
+     - Serious
+     - No leaf is drawn yet. Once one is, the whole-circuit decks must
+       include its extracted netlist and fail when it is missing.
+     - Pending item extracted_top.
+   * - C4
+     - A 3-sigma of an error magnitude folds negative errors onto
+       positive ones and passes a spread beyond 3 %.
+     - Serious
+     - The regulation bench prints the signed highest and lowest error,
+       held to plus and minus 3 % at 3 sigma by rows of the project's
+       own.
+     - Rows accuracy_high and accuracy_low.
+   * - C5
+     - At 300 mOhm the ESR zero lies below the full-load crossover, so
+       the pass-gate pole must sit near 40 MHz.
+     - Serious
+     - The buffer's gate pole is 23 MHz at 50 mA. At 300 mOhm the
+       full-load margin reads 53 degrees at the typical corner.
+     - Row phase_margin at 300 mOhm, figure buffer_step.gate_pole_mhz.
