@@ -25,9 +25,9 @@ signoff:
 
 # longer runs, results recorded in doc/runs.rst
 ramp-10ms:
-	$(SIM) startup --corner tt --at rload=1e9,ramp=0.01
-	$(SIM) startup --corner slow --at rload=1e9,ramp=0.01
-	$(SIM) startup --corner fast --at rload=1e9,ramp=0.01
+	$(SIM) startup --corner tt --at rload=1e9 --at ramp=0.01
+	$(SIM) startup --corner slow --at rload=1e9 --at ramp=0.01
+	$(SIM) startup --corner fast --at rload=1e9 --at ramp=0.01
 
 gain-corners:
 	for corner in tt slow fast; do $(SIM) stability --corner $$corner --at esr=0.01,iload=0 | grep amp_gain_db; done

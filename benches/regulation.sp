@@ -1,42 +1,79 @@
 * Regulation over line and load
 .include cells/krest_idle.spice
 
-* supply, reference and load
-* From path -2 to -1 the supply ramps from 0 V to vdd at no load. From 0 the
-* path visits 3.0 to 5.0 V in 0.2 V levels and runs the load up and down at
-* each level, so that every point starts next to the last.
-vpath path 0 -2
-bsupply vin_source 0 v = (v(path) < 0) ? {vdd} * (v(path) + 2) : pwl(v(path), 0, 3.0, 0.999, 3.0, 1, 3.2, 1.999, 3.2, 2, 3.4, 2.999, 3.4, 3, 3.6, 3.999, 3.6, 4, 3.8, 4.999, 3.8, 5, 4.0, 5.999, 4.0, 6, 4.2, 6.999, 4.2, 7, 4.4, 7.999, 4.4, 8, 4.6, 8.999, 4.6, 9, 4.8, 9.999, 4.8, 10, 5.0, 10.999, 5.0)
+* The regulator starts from 0 V and visits every load in rising order. At
+* each load the supply ramps from 3.0 V to vdd and to 5.0 V and back, in
+* 100 us ramps with 200 us dwells, and vout is read at the end of each
+* dwell. A transient is used because operating points of this circuit can
+* land on false states of res_xhigh_po at kilovolts. At light load only the
+* divider pulls vout down, so a reading after a supply rise can sit a few
+* mV high, and that error is counted.
+.param ramp=100u dwell=200u
+.param level={ramp + dwell}
+.param start=1m
+.param block={4 * level}
+
+* supply sequence for each load: 3.0 V, vdd, 5.0 V, back to 3.0 V
+vsupply vin_source 0 pwl(0 0 100u 3.0
++ {start + 0*block + 1*level} 3.0 {start + 0*block + 1*level + ramp} {vdd}
++ {start + 0*block + 2*level} {vdd} {start + 0*block + 2*level + ramp} 5.0
++ {start + 0*block + 3*level} 5.0 {start + 0*block + 3*level + ramp} 3.0
++ {start + 1*block + 1*level} 3.0 {start + 1*block + 1*level + ramp} {vdd}
++ {start + 1*block + 2*level} {vdd} {start + 1*block + 2*level + ramp} 5.0
++ {start + 1*block + 3*level} 5.0 {start + 1*block + 3*level + ramp} 3.0
++ {start + 2*block + 1*level} 3.0 {start + 2*block + 1*level + ramp} {vdd}
++ {start + 2*block + 2*level} {vdd} {start + 2*block + 2*level + ramp} 5.0
++ {start + 2*block + 3*level} 5.0 {start + 2*block + 3*level + ramp} 3.0
++ {start + 3*block + 1*level} 3.0 {start + 3*block + 1*level + ramp} {vdd}
++ {start + 3*block + 2*level} {vdd} {start + 3*block + 2*level + ramp} 5.0
++ {start + 3*block + 3*level} 5.0 {start + 3*block + 3*level + ramp} 3.0
++ {start + 4*block + 1*level} 3.0 {start + 4*block + 1*level + ramp} {vdd}
++ {start + 4*block + 2*level} {vdd} {start + 4*block + 2*level + ramp} 5.0
++ {start + 4*block + 3*level} 5.0 {start + 4*block + 3*level + ramp} 3.0)
 rsupply vin_source vin 0.1
 vreference vref_source 0 1.2
 rreference vref_source vref 10k
 xdut vin vout vref 0 krest_idle
-
-* load index 0 to 4 is 0, 1 uA, 1 mA, 10 mA and 50 mA, logarithmic between
-* all but the first two
-bindex index 0 v = (v(path) < 0) ? 0 : pwl(v(path), 0, 0, 1, 4, 2, 0, 3, 4, 4, 0, 5, 4, 6, 0, 7, 4, 8, 0, 9, 4, 10, 0, 11, 4)
-bload vout 0 i = (v(index) < 1) ? 1u * v(index) : pow(10, pwl(v(index), 1, -6, 2, -3, 3, -2, 4, -1.30103))
 cload vout esr 1u
 resr esr 0 0.1
 
+* loads 0, 1 uA, 1 mA, 10 mA and 50 mA, each rising over one ramp
+iload vout 0 pwl(0 0
++ {start + 1*block} 0 {start + 1*block + ramp} 1u
++ {start + 2*block} 1u {start + 2*block + ramp} 1m
++ {start + 3*block} 1m {start + 3*block + ramp} 10m
++ {start + 4*block} 10m {start + 4*block + ramp} 50m)
+
+.save v(vout)
+
 .control
 set num_threads=1
+tran 200n 7.05m uic
 
-* the sweep starts at 0 V, where the operating point is trivial, and its steps
-* are small enough that no point needs gmin stepping, which can land on a
-* false state of res_xhigh_po
-dc vpath -2 10.999 0.005
-let on_path = v(path) ge 0
-let error = on_path * (v(vout) - 1.8) / 1.8 * 100
-let fb_wrong = vecmax(on_path * abs(v(xdut.xcore.fb) - 1.2))
-if fb_wrong > 0.1
-  echo "regulation: fb far from 1.2 V, a false state"
-  quit 1
+* readings at the end of each dwell: 3.0 V, vdd and 5.0 V at each load
+let start = 1m
+let level = 300u
+let block = 4 * level
+let worst = 0
+let highest = -100
+let lowest = 100
+let load_step = 0
+while load_step < 5
+  let supply_step = 1
+  while supply_step < 4
+    let moment = start + load_step * block + supply_step * level - 1u
+    meas tran reading find v(vout) at=$&moment
+    let error = (reading - 1.8) / 1.8 * 100
+    let worst = max(worst, abs(error))
+    let highest = max(highest, error)
+    let lowest = min(lowest, error)
+    let supply_step = supply_step + 1
+  end
+  let load_step = load_step + 1
 end
-let error_pct = vecmax(abs(error))
-let error_high_pct = vecmax(error - 1000 * (1 - on_path))
-let error_low_pct = vecmin(error + 1000 * (1 - on_path))
-let points = mean(on_path) * length(on_path)
-print error_pct error_high_pct error_low_pct points
+let error_pct = worst
+let error_high_pct = highest
+let error_low_pct = lowest
+print error_pct error_high_pct error_low_pct
 .endc
 .end

@@ -28,14 +28,19 @@ Operating points of the whole regulator landed now and then on states with
 fb at several kilovolts and the pass fully on. The kit's res_xhigh_po body
 resistance grows with its own voltage, so its current saturates near 2 mA
 and a node between two units has solutions far from the physical one. Gmin
-stepping and source stepping both reach them.
+stepping and source stepping both reach them, and the same deck gave a
+false state in one run and the right one in the next. ngspice also prints
+an error each time an iteration overflows the resistor's expression, and
+such a run gives no figure.
 
-Every whole-regulator deck now guesses the divider's inner nodes, the pass
-gate and amp_out, checks fb after the operating point, retries with source
-stepping alone, and prints no figure where neither attempt gives a valid
-state, so the row fails instead of reading a false figure. Later analyses
-in a deck start from the valid solution. The regulation bench steps its
-load finely in one DC sweep, so that each point starts from the last.
+The regulation and dropout benches are therefore single DC sweeps that start
+at 0 V supply, where the operating point is trivial, and move in steps
+small enough that no point needs gmin stepping. The quiescent and load-step
+benches start from 0 V with a supply ramp, like the start-up bench. The
+stability, noise and PSRR benches need an operating point. They guess the
+divider's inner nodes, the pass gate and amp_out, check fb afterwards, retry
+with source stepping alone, and print no figure where neither attempt gives
+a valid state.
 
 3. Underdamped local loop through Cc
 ------------------------------------
@@ -75,3 +80,53 @@ The buffer's gate pole is 83 kHz at no load and 23 MHz at 50 mA, against
 aims of 100 kHz and 40 MHz. The dynamic pull-up is only 0.7 times the sense
 current because a larger one lowers the floor margin, and the 80 um
 follower that sets the floor adds about 97 fF at amp_out at no load.
+
+7. Attempts on the phase margin
+-------------------------------
+
+Three versions of the compensation were simulated at the typical corner
+with 10 mOhm of ESR. None meets 45 degrees at every load, so the stability
+and load-step rows stay open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Margin at vout
+     - Result
+   * - 1/50 of sense_amp in each sink, Cc 10 pF, first-cut buffer
+     - 59 to 108 degrees from 10 uA to 10 mA
+     - The gate probe read -22 and -40 degrees at 1 and 10 mA, and the
+       output lost regulation at 50 mA (note 1)
+   * - No sense share, Cc 10 pF
+     - 44.8 at 10 uA, 39.6 at 100 uA, 19.8 at 1 mA, 10.9 at 10 mA, 10.6 at
+       50 mA
+     - Underdamped local loop (note 3)
+   * - No sense share, Cc 15 pF, a 15 pF damping capacitor on amp_out
+       through an NMOS switch driven by the sense_amp diode
+     - 50.7 at 10 uA, 13.2 at 1 mA, 7.3 at 10 mA
+     - The switch never turned on, because amp_out sits above its gate.
+       The larger Cc helps light load and hurts the local loop
+
+8. Output left high by a slow supply ramp
+-----------------------------------------
+
+With a 10 ms supply ramp at no load the output ends 43 mV (typical) to
+57 mV (slow corner) above 1.8 V and decays only through the divider. While
+the supply is below about 2.5 V the input pair is starved and the pass is
+not held off, and with a slow ramp Cc carries too little current to hold
+it off either, so vout follows vin past 1.8 V. The 100 us ramp of the
+specification does not show it. The fix is open: the pass gate must be held
+high until the amplifier has headroom, for example by a supply detector on
+the bias block.
+
+9. Simulator settings of the sign-off
+-------------------------------------
+
+signoff runs ngspice in HSPICE compatibility mode, as the kit recommends.
+In that mode DC sweeps of the whole regulator need gmin stepping at nearly
+every point, and gmin stepping reaches the false states of note 2. The
+regulation, dropout, quiescent and load-step benches are therefore
+transients that start from 0 V. The stability, noise and PSRR benches still
+need an operating point, and at some load points none is found without
+ngspice errors, so those points give no figure.
