@@ -33,35 +33,33 @@ false state in one run and the right one in the next. ngspice also prints
 an error each time an iteration overflows the resistor's expression, and
 such a run gives no figure.
 
-The regulation and dropout benches are therefore single DC sweeps that start
-at 0 V supply, where the operating point is trivial, and move in steps
-small enough that no point needs gmin stepping. The quiescent and load-step
-benches start from 0 V with a supply ramp, like the start-up bench. The
-stability, noise and PSRR benches need an operating point. They guess the
-divider's inner nodes, the pass gate and amp_out, check fb afterwards, retry
-with source stepping alone, and print no figure where neither attempt gives
-a valid state.
+The regulation, dropout, quiescent and load-step benches are therefore
+transients that start from 0 V with a supply ramp, like the start-up bench,
+so that no operating point is needed (note 9). The stability, noise and
+PSRR benches need an operating point. They guess the divider's inner nodes,
+the pass gate and amp_out, check fb afterwards, retry with source stepping
+alone, and print no figure where neither attempt gives a valid state.
 
 3. Underdamped local loop through Cc
 ------------------------------------
 
 Without the sense share the cascode carries a static 100 nA, and the pole
 gm_c/Cc of the Cc path sits near 55 kHz for 10 pF. At 1 mA and above the
-local loop crosses unity far above it, as two integrators. The stability
-bench at the typical corner and 10 mOhm reads 19.8 degrees at 1 mA, 10.9 at
-10 mA and 10.6 at 50 mA. A 10 mA step from 50 mA, run once at the typical
+local loop crosses unity far above it, as two integrators. The sign-off run
+reads 22.3 degrees at 1 mA, 11.8 at 10 mA and 10.9 at 50 mA at the typical
+corner with 10 mOhm of ESR. A 10 mA step from 50 mA, run once at the typical
 corner with an earlier cut of the buffer, rang at about 525 kHz and lost
 about half its amplitude each half period. The fix needs a Cc path whose
 bandwidth follows the load while the mirror's current stays static. It is
-open, and the stability and load-step rows that miss are pending.
+open, and the two stability rows are pending. The load-step rows are met.
 
 4. Amplifier gain at the fast corner
 ------------------------------------
 
-The no-load gain is 55.8 dB at the typical corner and 55.2 dB at the slow
-one, but 41.1 dB at the fast corner (ff, 70 C). It misses the 54 dB floor
+The no-load gain in the sign-off run is 55.8 dB at the typical corner and
+54.5 dB at the slow one, but 41.6 dB at the fast corner (ff, 70 C). It misses the 54 dB floor
 that the light-load margin and the 0.5 % gain share of the error budget
-assume. The regulation error at the fast corner is still 0.26 %. The cause
+assume. The regulation error at the fast corner is still 0.32 %. The cause
 and the fix are open.
 
 5. Pass device width

@@ -25,7 +25,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
        output-side NMOS folding node near 0.45 V and holds about 1.35 V
        at every supply, so an empty Cc acts as a soft start.
      - Rows startup_settling and startup_overshoot at both loads and
-       every corner. The 10 ms ramp is ``make ramp-10ms``.
+       every corner. The 10 ms ramp is ``make ramp-10ms``, recorded in
+       ``doc/runs.rst``. It leaves the output 2.4 to 3.2 % high at no
+       load (design note 8).
    * - R2
      - Above gm_c/Cc the path vout, Cc, cascode, amp_out, buffer, pass
        closes a local loop with two integrators, which rings at mid and
@@ -41,9 +43,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
        54 to 62 dB with C_amp near 0.1 pF.
      - Serious
      - The mirror load is not cascoded and two 20 um sections set the
-       gain. The gain is printed as ``amp_gain_db`` by the regulation
-       bench at every corner.
-     - Row phase_margin at 0, 1 and 3 uA, figure regulation.amp_gain_db.
+       gain. The stability bench prints the gain as ``amp_gain_db`` at
+       every point, the no-load gain at iload 0.
+     - Row phase_margin at 0, 1 and 3 uA, figure stability.amp_gain_db.
    * - R4
      - Sized for a 1.2 V gate, the pass needed 1.33 V at ss, 0 C and
        3.0 V, above the buffer's floor once body effect was counted.
@@ -69,7 +71,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - A transient regulation bench would take about 40 minutes of the
        CI time.
      - Minor
-     - The regulation bench uses a DC sweep.
+     - The regulation bench visits all 15 line and load points in one
+       7 ms transient from 0 V, about 17 s of CPU a run. It is not a DC
+       sweep, because of the false states of design note 2.
      - The CI time that ``.ci/run`` prints.
    * - N1
      - Amplifier offset alone breaking 3 %.

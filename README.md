@@ -15,7 +15,29 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
    output-side folding node)
 ```
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/krest_idle.toml` on the schematic netlists (no block is drawn yet) at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The worst corner is named.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| regulation_typical, output error | at most 3 % | 0.246 % | tt | met |
+| regulation, output error | at most 3 % | 0.358 % | slow | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.14 % | slow | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.22 % and -1.45 % | slow | met |
+| ground_current, no load | at most 2 uA | 0.896 uA | tt | met |
+| dropout, 50 mA | at most 20 mV | 0.31 mV | slow | met |
+| phase_margin, probe at vout | at least 45 deg | 10.9 deg, 8 of 72 points without a value | tt, 50 mA, 10 mOhm | missed, pending |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 16.9 deg | tt, 50 mA, 10 mOhm | missed, pending |
+| buffer_stability, gate overshoot | at most 20 % | 2.54 % | fast, no load | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 42.1 mV | slow, 10 mOhm | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 24.3 mV | slow, 10 mOhm | met |
+| startup_settling, 100 us ramp | at most 1000 us | 360 us | slow, 36 Ohm | met |
+| startup_overshoot | at most 5 % | 0 % | all | met |
+| bias_startup, core current | at least 10 nA | 33.3 nA | slow | met |
+| model_agreement | at most 5 mV | no model yet | | pending |
+| noise, stretch | at most 300 uVrms | no value at two corners | | printed only |
+| psrr, stretch | at least 40 dB | no value at two corners | | printed only |
+
+The regulator is not signed off. Its open items, each with its reason, are in `signoff/pending`, and the failures met during design are in `doc/design_notes.rst`.
 
 ## Set-up and use
 
@@ -25,7 +47,7 @@ You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, t
 |---|---|
 | `make run` | Installs the Python packages, then simulates the whole regulator at the typical corner and prints its figures |
 | `make test` | Installs the Python packages, then runs the project's own tests |
-| `make signoff` | Runs `signoff run signoff/krest_idle.toml`, every row at every corner (about 20 minutes on 8 cores) |
+| `make signoff` | Runs `signoff run signoff/krest_idle.toml`, every row at every corner (about 5 minutes on 8 cores) |
 | `make ramp-10ms` | The start-up bench with a 10 ms supply ramp at the three corners |
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
