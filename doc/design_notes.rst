@@ -45,8 +45,8 @@ alone, and print no figure where neither attempt gives a valid state.
 
 Without the sense share the cascode carries a static 100 nA, and the pole
 gm_c/Cc of the Cc path sits near 55 kHz for 10 pF. At 1 mA and above the
-local loop crosses unity far above it, as two integrators. The sign-off run
-reads 22.3 degrees at 1 mA, 11.8 at 10 mA and 10.9 at 50 mA at the typical
+local loop crosses unity far above it, as two integrators. A sign-off run
+without the feedforward capacitor of note 10 read 22.3 degrees at 1 mA, 11.8 at 10 mA and 10.9 at 50 mA at the typical
 corner with 10 mOhm of ESR. A 10 mA step from 50 mA, run once at the typical
 corner with an earlier cut of the buffer, rang at about 525 kHz and lost
 about half its amplitude each half period. The fix needs a Cc path whose
@@ -128,3 +128,13 @@ regulation, dropout, quiescent and load-step benches are therefore
 transients that start from 0 V. The stability, noise and PSRR benches still
 need an operating point, and at some load points none is found without
 ngspice errors, so those points give no figure.
+
+10. Feedforward capacitor of the divider
+----------------------------------------
+
+The divider carries a feedforward MIM across its upper leg. The stability
+bench was run at the typical corner with 1, 3 and 10 pF. Larger values add
+1 to 3 degrees of margin between 1 and 30 uA but take 3 to 4 degrees at
+50 mA, where the margin is already lowest (10.9 degrees without it, 7.8
+with 1 pF, 6.7 with 10 pF at 10 mOhm). 1 pF was kept, and its value is to
+be chosen again with the compensation.

@@ -11,7 +11,7 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
   └──────────┘  └─┬──▲───▲────┘ sense_amp└───────────┘sense_   └────┬────────┘
                   │  │   │ fb                          buffer        │ vout
              Cc ──┘  │   └─────────── divider ◀─────────────────────┼──▶ 1 uF + ESR
-  (10 pF, vout to   vref 1.2 V     (2.4 M / 4.8 M)                   │
+  (10 pF, vout to   vref 1.2 V     (2.4 M / 4.8 M, Cff 1 pF)         │
    output-side folding node)
 ```
 
@@ -19,17 +19,17 @@ All figures below come from one run of `signoff run signoff/krest_idle.toml` on 
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| regulation_typical, output error | at most 3 % | 0.246 % | tt | met |
-| regulation, output error | at most 3 % | 0.358 % | slow | met |
-| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.14 % | slow | met |
-| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.22 % and -1.45 % | slow | met |
+| regulation_typical, output error | at most 3 % | 0.245 % | tt | met |
+| regulation, output error | at most 3 % | 0.357 % | slow | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.19 % | slow | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.27 % and -1.48 % | slow | met |
 | ground_current, no load | at most 2 uA | 0.896 uA | tt | met |
 | dropout, 50 mA | at most 20 mV | 0.31 mV | slow | met |
-| phase_margin, probe at vout | at least 45 deg | 10.9 deg, 8 of 72 points without a value | tt, 50 mA, 10 mOhm | missed, pending |
-| phase_margin_gate, probe at the pass gate | at least 45 deg | 16.9 deg | tt, 50 mA, 10 mOhm | missed, pending |
+| phase_margin, probe at vout | at least 45 deg | 7.8 deg, 8 of 72 points without a value | tt, 50 mA, 10 mOhm | missed, pending |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 12.1 deg | tt, 50 mA, 10 mOhm | missed, pending |
 | buffer_stability, gate overshoot | at most 20 % | 2.54 % | fast, no load | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 42.1 mV | slow, 10 mOhm | met |
-| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 24.3 mV | slow, 10 mOhm | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 41.6 mV | slow, 10 mOhm | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 23.9 mV | slow, 10 mOhm | met |
 | startup_settling, 100 us ramp | at most 1000 us | 360 us | slow, 36 Ohm | met |
 | startup_overshoot | at most 5 % | 0 % | all | met |
 | bias_startup, core current | at least 10 nA | 33.3 nA | slow | met |
@@ -63,7 +63,7 @@ You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, t
 | krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes, uncascoded PMOS mirror, Cc |
 | krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus 0.7 times the sense current |
 | krest_pass | vin gate vout sense_buffer sense_amp | 6 mm pfet_g5v0d10v5 pass and two 6 um sense devices |
-| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4 |
+| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 1 pF feedforward MIM |
 
 Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches and the project's own rows. The design review's findings are in `doc/design_review.rst`, the failures met during design in `doc/design_notes.rst`.
 
