@@ -12,7 +12,7 @@ xin2 fold_out vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=24 as=24 p
 
 * sink bias diode, receives amp_source
 xsd amp_source amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
-* sinks, 4 units each for 160 nA, strong inversion near 0.18 V overdrive
+* sinks, 4 units each for about 170 nA, strong inversion near 0.18 V overdrive
 xs1a fold_diode amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xs1b fold_diode amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xs1c fold_diode amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
@@ -22,7 +22,8 @@ xs2b fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 
 xs2c fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xs2d fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
-* sense_amp receiver, diode only
+* sense_amp receiver only. It biases nothing, because a sense share in the
+* sinks flows through the uncascoded mirror and upsets it at full load.
 xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
 
 * cascodes
