@@ -8,8 +8,10 @@ cause and its fix. Figures name the bench and corner that gave them.
 -----------------------------------------
 
 The first amplifier mirrored 1/50 of sense_amp into each NMOS sink, as the
-plan asked, to raise the cascodes' transconductance with the load. In a
-0 to 50 mA load step at the typical corner the output then wandered between
+plan asked, to raise the cascodes' transconductance with the load. These
+runs were made before the buffer existed, with a scratch stand-in (a PMOS
+follower with an ideal pull-up) and ideal bias currents. In a 0 to 50 mA
+load step at the typical corner the output then wandered between
 1.831 V and 1.857 V at full load instead of settling, and DC sweeps found a
 second state with the pass fully on. The extra cascode current flows through
 the uncascoded PMOS mirror, whose drain voltages differ by up to 2 V, and the

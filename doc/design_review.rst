@@ -93,8 +93,8 @@ not met yet is listed in ``signoff/pending`` with its figure.
        gain falls at full load and the mirror's mismatch and drain
        voltage difference exceed what the 100 nA pair can steer.
      - Serious
-     - Confirmed. With 1/50 of the sense current in each sink the
-       regulator lost regulation at 50 mA in a transient and had a
+     - Confirmed with a stand-in buffer (design note 1). With 1/50 of the
+       sense current in each sink the regulator lost regulation at 50 mA in a transient and had a
        latched DC state with the pass fully on. The share was removed.
        The suggested regulated cascode was analysed and not built: its
        own loop has the pole gm_c/Cc, so it cannot lower the folding
@@ -104,7 +104,8 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - The loop through sense_amp, the sinks and the mirror bypasses
        vout, so a probe at vout cannot see it.
      - Serious
-     - Confirmed while the share was in: the gate probe read -22 to -40
+     - Confirmed with the stand-in buffer while the share was in: the
+       gate probe read -22 to -40
        degrees at 1 and 10 mA where the vout probe read 80 to 108. The
        share is removed, and the gate probe stays as a row of its own.
      - Row phase_margin_gate.
