@@ -44,16 +44,21 @@ iload vout 0 pwl(0 0
 + {start + 3*block} 1m {start + 3*block + ramp} 10m
 + {start + 4*block} 10m {start + 4*block + ramp} 50m)
 
-.save v(vout)
+.save v(vout) v(timing_start) v(timing_level) v(timing_block)
+
+* the sequence's timing, carried to the control section so that it is set once
+vtiming_start timing_start 0 {start}
+vtiming_level timing_level 0 {level}
+vtiming_block timing_block 0 {block}
 
 .control
 set num_threads=1
 tran 200n 7.05m uic
 
 * readings at the end of each dwell: 3.0 V, vdd and 5.0 V at each load
-let start = 1m
-let level = 300u
-let block = 4 * level
+let start = v(timing_start)[0]
+let level = v(timing_level)[0]
+let block = v(timing_block)[0]
 let worst = 0
 let highest = -100
 let lowest = 100
