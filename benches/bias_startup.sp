@@ -1,5 +1,4 @@
 Bias start-up from a supply ramp
-.include cells/krest_idle.spice
 
 * supply, 0 to vdd in 100 us through 10 ohm
 vsupply supply 0 pwl(0 0 100u {vdd})

@@ -53,12 +53,4 @@ xsc vin kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsd kick ngate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * injector, short for a strong kick
 xss pgate kick ngate gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cw_ngate ngate gnd 5f
-cw_pgate pgate gnd 5f
-cw_degen degen gnd 2f
-cw_fold_replica fold_replica gnd 2f
-cw_sink_tail sink_tail gnd 2f
-cw_kick kick gnd 2f
 .ends krest_bias
