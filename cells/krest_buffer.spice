@@ -32,9 +32,4 @@ xf x amp_out gate gate sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=2
 xxd x x gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xxn gate x gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* wire loads
-cwx x gnd 2f
-cwp pbias gnd 2f
-cws sense_buffer gnd 2f
-
 .ends krest_buffer

@@ -1,0 +1,414 @@
+# Pass-gate buffer layout
+
+# Run as: $PYTHON_EXE layout/krest_buffer.py build/gds/krest_buffer.gds
+import os
+import sys
+
+import klayout.db as db
+
+# kit layers, GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+}
+
+# rules used, um
+GRID = 0.005
+STRIPE = 0.29            # source or drain stripe between gates
+CUT = 0.17               # licon and mcon
+CUT_PITCH = 0.34
+MCON_PITCH = 0.36
+VIA1 = 0.15
+VIA1_PITCH = 0.32
+VIA2 = 0.2
+VIA2_PITCH = 0.43
+CONTACT_MARGIN = 0.2     # diff edge to first licon
+HEAD_LOW = -0.485        # gate head bar, below the diff edge
+HEAD_HIGH = -0.155
+POLY_END = 0.2           # poly beyond diff on the far side
+TAP = 0.29               # guard ring tap
+WELL_OVER_TAP = 0.33     # HV n-well around its n-tap
+WELL_SPACE = 2.0         # between HV n-wells on different nets
+IMPLANT = 0.125          # nsdm or psdm around diff and tap
+TIP_IMPLANT = 0.185      # hvntm around n diff
+HV_MARKER = 0.3          # hvi beyond everything
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("krest_buffer")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(index[layer]).insert(box)
+
+
+def label(layer, text, x, y):
+    top.shapes(index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+placed = {}
+
+
+def clear(layer, x, y, pitch):
+    """Whether a new cut keeps its spacing from the cuts already placed on its layer."""
+    bucket = placed.setdefault(layer, {})
+    key = (int(x // 2), int(y // 2))
+    for i in (-1, 0, 1):
+        for j in (-1, 0, 1):
+            for u, v in bucket.get((key[0] + i, key[1] + j), []):
+                if abs(u - x) < pitch - 1e-6 and abs(v - y) < pitch - 1e-6:
+                    return False
+    bucket.setdefault(key, []).append((x, y))
+    return True
+
+
+def cuts(layer, size, pitch, x1, y1, x2, y2):
+    """A centred array of square cuts inside the box.
+
+    A cut too near one already placed is left out, because stripes of one net from two rows
+    may cross a track side by side.
+    """
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+    bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            if clear(layer, x, y, pitch):
+                rect(layer, x, y, x + size, y + size)
+
+
+def via1(x1, y1, x2, y2):
+    """Via1 cuts in the box, with met1 and met2 around them."""
+    rect("met1", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    cuts("via1", VIA1, VIA1_PITCH, x1, y1, x2, y2)
+
+
+def via2(x1, y1, x2, y2):
+    """Via2 cuts in the box, with met2 and met3 around them."""
+    rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    rect("met3", x1 - 0.065, y1 - 0.065, x2 + 0.065, y2 + 0.065)
+    cuts("via2", VIA2, VIA2_PITCH, x1, y1, x2, y2)
+
+
+def band(x1, x2, track):
+    """Via1 where a met1 stripe from x1 to x2 crosses a met2 track (y1, y2)."""
+    cuts("via1", VIA1, VIA1_PITCH, x1 + 0.07, track[0] + 0.085, x2 - 0.07, track[1] - 0.085)
+
+
+class Island:
+    """One diffusion with vertical gates, contacted at their heads on one side.
+
+    nets are the stripe nets from left to right, gates the (net, length) between them. A gate on the
+    net of both its stripes is a dummy, tied to them at its head. Neighbouring gates of one net share
+    a head bar, which their stripes of that net join. With flip the heads lie above the diffusion.
+    """
+
+    def __init__(self, x0, y0, width, kind, nets, gates, flip=False):
+        self.y0, self.width, self.kind, self.nets, self.flip = y0, width, kind, nets, flip
+        self.stripes, self.gates, x = [], [], x0
+        for number, net in enumerate(nets):
+            self.stripes.append((x, x + STRIPE))
+            x += STRIPE
+            if number < len(gates):
+                self.gates.append((x, x + gates[number][1], gates[number][0]))
+                x += gates[number][1]
+        self.x1, self.x2 = x0, x
+        self.head = sorted((self.y(HEAD_LOW), self.y(HEAD_HIGH)))
+        self.strap = sorted((self.y(CONTACT_MARGIN - 0.065), self.y(width - CONTACT_MARGIN + 0.065)))
+        self.far = self.y(width + POLY_END)
+        self.bars = {}
+        self.draw()
+
+    def y(self, local):
+        """Layout y of a height above the diff edge on the head side."""
+        return self.y0 + self.width - local if self.flip else self.y0 + local
+
+    def box(self, layer, x1, low, x2, high):
+        rect(layer, x1, self.y(low), x2, self.y(high))
+
+    def dummy(self, number):
+        return self.nets[number] == self.nets[number + 1] == self.gates[number][2]
+
+    def draw(self):
+        width = self.width
+        self.box("diff", self.x1, 0, self.x2, width)
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        self.box(implant, self.x1 - IMPLANT, -IMPLANT, self.x2 + IMPLANT, width + IMPLANT)
+        if self.kind == "n":
+            self.box("hvntm", self.x1 - TIP_IMPLANT, -TIP_IMPLANT, self.x2 + TIP_IMPLANT, width + TIP_IMPLANT)
+        # live gates in groups of one net
+        groups = []
+        for number, (_, _, net) in enumerate(self.gates):
+            if self.dummy(number):
+                continue
+            if groups and groups[-1][-1] == number - 1 and self.gates[number - 1][2] == net:
+                groups[-1].append(number)
+            else:
+                groups.append([number])
+        joined = {}
+        for group in groups:
+            net = self.gates[group[0]][2]
+            beside = {number for gate in group for number in (gate, gate + 1) if self.nets[number] == net}
+            for number in beside:
+                joined[number] = net
+            low = min([self.gates[group[0]][0] + 0.12] + [sum(self.stripes[n]) / 2 - 0.085 for n in beside])
+            high = max([self.gates[group[-1]][1] - 0.12] + [sum(self.stripes[n]) / 2 + 0.085 for n in beside])
+            self.bars.setdefault(net, []).append((low, high))
+            self.box("li", low, HEAD_LOW, high, HEAD_HIGH)
+            self.box("met1", low, HEAD_LOW, high, HEAD_HIGH)
+            cuts("mcon", CUT, MCON_PITCH, low + 0.03, self.head[0], high - 0.03, self.head[1])
+        # stripes: licon, li, mcon, met1
+        for number, ((x1, x2), net) in enumerate(zip(self.stripes, self.nets)):
+            centre = (x1 + x2) / 2
+            cuts("licon", CUT, CUT_PITCH, centre - 0.085, self.y(CONTACT_MARGIN),
+                 centre + 0.085, self.y(width - CONTACT_MARGIN))
+            low = HEAD_LOW if number in joined else CONTACT_MARGIN - 0.065
+            self.box("li", centre - 0.085, low, centre + 0.085, width - CONTACT_MARGIN + 0.065)
+            self.box("met1", x1, CONTACT_MARGIN - 0.065, x2, width - CONTACT_MARGIN + 0.065)
+            self.box("met1", centre - 0.085, low, centre + 0.085, CONTACT_MARGIN)
+            cuts("mcon", CUT, MCON_PITCH, centre - 0.085, self.strap[0] + 0.03, centre + 0.085, self.strap[1] - 0.03)
+        # gates, heads and dummy ties
+        for number, (x1, x2, _) in enumerate(self.gates):
+            self.box("poly", x1, HEAD_LOW, x2, width + POLY_END)
+            cuts("licon", CUT, CUT_PITCH, x1 + 0.12, self.head[0] + 0.08, x2 - 0.12, self.head[1] - 0.08)
+            if self.dummy(number):
+                left, right = sum(self.stripes[number]) / 2, sum(self.stripes[number + 1]) / 2
+                for centre in (left, right):
+                    self.box("li", centre - 0.085, HEAD_LOW, centre + 0.085, CONTACT_MARGIN)
+                self.box("li", left - 0.085, HEAD_LOW, right + 0.085, HEAD_HIGH)
+        self.box("npc", self.gates[0][0] - 0.1, HEAD_LOW - 0.02, self.gates[-1][1] + 0.1, HEAD_HIGH + 0.02)
+
+    def stripes_of(self, net):
+        return [stripe for stripe, name in zip(self.stripes, self.nets) if name == net]
+
+    def to_track(self, net, track):
+        """Carry every stripe of net in met1 to a met2 track (y1, y2) beyond the diffusion."""
+        for x1, x2 in self.stripes_of(net):
+            if track[0] > self.strap[1]:
+                rect("met1", x1, self.strap[1] - 0.1, x2, track[1])
+            else:
+                rect("met1", x1, track[0], x2, self.strap[0] + 0.1)
+            band(x1, x2, track)
+
+
+def convex(before, corner, after):
+    """Whether a counter-clockwise outline turns left at corner."""
+    return (corner[0] - before[0]) * (after[1] - corner[1]) - (corner[1] - before[1]) * (after[0] - corner[0]) > 0
+
+
+def ring(corners, kind):
+    """A guard ring of tap, li and met1 just outside a counter-clockwise rectilinear outline.
+
+    An n-tap ring also draws its well. Returns the outer box.
+    """
+    count = len(corners)
+    for number in range(count):
+        (xa, ya), (xb, yb) = corners[number], corners[(number + 1) % count]
+        before, after = corners[number - 1], corners[(number + 2) % count]
+        # a side runs on over a convex corner only, since at a concave one it would enter the outline
+        grow_a = TAP if convex(before, (xa, ya), (xb, yb)) else 0.0
+        grow_b = TAP if convex((xa, ya), (xb, yb), after) else 0.0
+        if ya == yb:
+            sign = 1 if xb > xa else -1
+            x1, x2 = xa - sign * grow_a, xb + sign * grow_b
+            y1, y2 = (ya - TAP, ya) if sign > 0 else (ya, ya + TAP)
+            along = (min(x1, x2) + 0.5, y1 + 0.06, max(x1, x2) - 0.5, y2 - 0.06)
+        else:
+            sign = 1 if yb > ya else -1
+            y1, y2 = ya - sign * grow_a, yb + sign * grow_b
+            x1, x2 = (xa, xa + TAP) if sign > 0 else (xa - TAP, xa)
+            along = (x1 + 0.06, min(y1, y2) + 0.5, x2 - 0.06, max(y1, y2) - 0.5)
+        rect("tap", x1, y1, x2, y2)
+        rect("met1", x1, y1, x2, y2)
+        rect("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        rect("li", min(x1, x2) + 0.06, min(y1, y2) + 0.06, max(x1, x2) - 0.06, max(y1, y2) - 0.06)
+        cuts("licon", CUT, CUT_PITCH, *along)
+        cuts("mcon", CUT, MCON_PITCH, *along)
+    xs, ys = [x for x, _ in corners], [y for _, y in corners]
+    outer = (min(xs) - TAP, min(ys) - TAP, max(xs) + TAP, max(ys) + TAP)
+    if kind == "n":
+        rect("nwell", outer[0] - WELL_OVER_TAP, outer[1] - WELL_OVER_TAP,
+             outer[2] + WELL_OVER_TAP, outer[3] + WELL_OVER_TAP)
+    return outer
+
+
+def box_ring(x1, y1, x2, y2, kind):
+    return ring([(x1, y1), (x2, y1), (x2, y2), (x1, y2)], kind)
+
+
+def tracks(start, names, widths, gap=0.3):
+    """Met2 tracks stacked upwards from start: {net: (y1, y2)}."""
+    rows = {}
+    for name, width in zip(names, widths):
+        rows[name] = (start, start + width)
+        start += width + gap
+    return rows
+
+
+def horizontal(track, x1, x2):
+    rect("met2", x1, track[0], x2, track[1])
+
+
+print("krest_buffer: placing the n rows")
+LENGTH_BIAS, LENGTH_SINK, LENGTH_MIRROR, LENGTH_MINIMUM = 3.0, 6.0, 1.5, 0.5
+left = 1.0
+
+# sense receiver xnd (20 fingers), its mirror xnm at the end beside a dummy; heads below
+nets = ["pbias", "pbias", "gnd"] + ["sense_buffer", "gnd"] * 10 + ["gnd"]
+gates = [("pbias", LENGTH_MIRROR)] + [("sense_buffer", LENGTH_MIRROR)] * 21 + [("gnd", LENGTH_MIRROR)]
+sense_row = Island(left, 1.4, 4.0, "n", nets, gates)
+
+# tracks shared by the rows below and above them; pbias on top so that no strap crosses another net's
+shared = tracks(sense_row.far + 0.3, ["gnd", "pbias"], [0.8, 0.4])
+
+# static bias receiver xnb (4 fingers) with its mirror xnr at the end; heads above
+nets = ["pbias", "pbias", "gnd", "buffer_source", "gnd", "buffer_source", "gnd", "gnd"]
+gates = [("pbias", LENGTH_BIAS)] + [("buffer_source", LENGTH_BIAS)] * 5 + [("gnd", LENGTH_BIAS)]
+bias_row = Island(left, shared["pbias"][1] + 0.3 + POLY_END, 4.0, "n", nets, gates, flip=True)
+
+print("krest_buffer: placing the p rows")
+main_top = bias_row.head[1] + 0.5
+well_bottom = main_top + TAP + 0.5 + WELL_OVER_TAP + TAP
+
+# pull-up mirror: xpd beside a dummy, then xpu (14 fingers); heads below
+nets = ["pbias", "pbias", "vin"] + ["gate", "vin"] * 7 + ["vin"]
+gates = [("pbias", LENGTH_MIRROR)] + [("pbias", LENGTH_MIRROR)] * 15 + [("vin", LENGTH_MIRROR)]
+pull_up = Island(left, well_bottom + 1.0, 4.0, "p", nets, gates)
+pull_up_tracks = tracks(pull_up.far + 0.3, ["gate", "vin"], [1.0, 1.0])
+supply_ring = box_ring(0.0, well_bottom, pull_up.x2 + 1.0, pull_up_tracks["vin"][1] + 0.4, "n")
+
+# follower xf, 8 fingers of 10 um in its own well on the gate net; heads above, x track below
+follower_left = supply_ring[2] + WELL_OVER_TAP + WELL_SPACE + WELL_OVER_TAP + TAP
+follower_tracks = tracks(well_bottom + 0.5, ["x"], [0.4])
+nets = ["gate", "gate"] + ["x", "gate"] * 4 + ["gate"]
+gates = [("gate", LENGTH_MINIMUM)] + [("amp_out", LENGTH_MINIMUM)] * 8 + [("gate", LENGTH_MINIMUM)]
+follower = Island(follower_left + 1.0, follower_tracks["x"][1] + 0.3 + POLY_END, 10.0, "p", nets, gates, flip=True)
+follower_ring = box_ring(follower_left, well_bottom, follower.x2 + 1.0, follower.head[1] + 0.5, "n")
+
+print("krest_buffer: placing the shunt feedback")
+# xxn, one 18 um finger, in a column of the n ring beside the follower's well; heads above
+column = follower_ring[2] + 0.76 + TAP
+pull_down = Island(column + 0.8, 0.985, 18.0, "n", ["gnd", "gnd", "gate", "gate"],
+                   [("gnd", LENGTH_MINIMUM), ("x", LENGTH_MINIMUM), ("gate", LENGTH_MINIMUM)], flip=True)
+# xns and xxd share the x drain, level with the bias row; heads above
+nets = ["gnd", "gnd", "x", "gnd", "gnd"]
+gates = [("gnd", LENGTH_SINK), ("buffer_source", LENGTH_SINK), ("x", LENGTH_MINIMUM), ("gnd", LENGTH_MINIMUM)]
+width = 5 * STRIPE + 2 * LENGTH_SINK + 2 * LENGTH_MINIMUM
+diode_row = Island(pull_down.x1 - 0.6 - width, bias_row.y0, 4.0, "n", nets, gates, flip=True)
+
+right_edge = pull_down.x2 + 0.8
+column_top = pull_down.head[1] + 0.5
+substrate_ring = ring([(0.0, 0.0), (right_edge, 0.0), (right_edge, column_top), (column, column_top),
+                       (column, main_top), (0.0, main_top)], "p")
+
+print("krest_buffer: routing")
+west = -2.2                      # port edge
+pbias_trunk = (-1.6, -1.0)       # met3 outside the n ring
+east = substrate_ring[2] + 0.6
+gate_trunk = (east, east + 2.0)
+
+# n straps to the shared tracks
+for island in (sense_row, bias_row):
+    island.to_track("pbias", shared["pbias"])
+    island.to_track("gnd", shared["gnd"])
+diode_row.to_track("gnd", shared["gnd"])
+for x1, x2 in pull_down.stripes_of("gnd"):
+    band(x1, x2, shared["gnd"])
+pull_down_gate = (2.4, 3.4)
+for x1, x2 in pull_down.stripes_of("gate"):
+    band(x1, x2, pull_down_gate)
+
+# ground: the shared track to the ring on both sides
+horizontal(shared["gnd"], substrate_ring[0], substrate_ring[2])
+for x1 in (substrate_ring[0], substrate_ring[2] - TAP):
+    band(x1, x1 + TAP, shared["gnd"])
+
+# pbias: the shared track and the p-row head bar to one met3 trunk
+horizontal(shared["pbias"], pbias_trunk[0], bias_row.stripes_of("pbias")[-1][1])
+via2(pbias_trunk[0] + 0.1, shared["pbias"][0] + 0.1, pbias_trunk[1] - 0.1, shared["pbias"][1] - 0.1)
+bar = pull_up.bars["pbias"][0]
+via1(bar[0] + 0.1, pull_up.head[0] + 0.09, bar[0] + 0.6, pull_up.head[1] - 0.09)
+rect("met2", pbias_trunk[0], pull_up.head[0] - 0.04, bar[0] + 0.7, pull_up.head[1] + 0.04)
+via2(pbias_trunk[0] + 0.1, pull_up.head[0], pbias_trunk[1] - 0.1, pull_up.head[1])
+rect("met3", pbias_trunk[0], shared["pbias"][0], pbias_trunk[1], pull_up.head[1] + 0.1)
+
+# bias inputs: head bars out to the west edge; buffer_source also runs on to the sink xns
+for island, net in ((sense_row, "sense_buffer"), (bias_row, "buffer_source")):
+    bar = island.bars[net][0]
+    via1(bar[0] + 0.1, island.head[0] + 0.09, bar[0] + 0.6, island.head[1] - 0.09)
+    rect("met2", west, island.head[0] - 0.04, bar[0] + 0.7, island.head[1] + 0.04)
+rect("met1", bias_row.bars["buffer_source"][0][1] - 0.1, bias_row.head[0],
+     diode_row.bars["buffer_source"][0][0] + 0.1, bias_row.head[1])
+
+# x: both shunt heads and the follower's x track on one short met2 link
+bar = diode_row.bars["x"][0]
+link = (bar[0] + 0.05, bar[1] - 0.05)
+via1(link[0] + 0.085, diode_row.head[0] + 0.09, link[1] - 0.085, diode_row.head[1] - 0.09)
+bar = pull_down.bars["x"][0]
+via1(bar[0] + 0.02, pull_down.head[0] + 0.09, bar[1] - 0.02, pull_down.head[1] - 0.09)
+rect("met2", link[0], diode_row.head[0] + 0.005, link[1], pull_down.head[1] - 0.005)
+rect("met2", link[0], pull_down.head[0] + 0.005, bar[1] + 0.065, pull_down.head[1] - 0.005)
+horizontal(follower_tracks["x"], follower.stripes_of("x")[0][0], link[1])
+follower.to_track("x", follower_tracks["x"])
+
+# gate: wide tracks from xpu, through the follower's sources and well ring, and from xxn to a wide met3 trunk
+horizontal(pull_up_tracks["gate"], pull_up.stripes_of("gate")[0][0], gate_trunk[1])
+for x1, x2 in follower.stripes_of("gate"):
+    band(x1, x2, pull_up_tracks["gate"])
+for x1 in (follower_ring[0], follower_ring[2] - TAP):
+    band(x1, x1 + TAP, pull_up_tracks["gate"])
+pull_up.to_track("gate", pull_up_tracks["gate"])
+horizontal(pull_down_gate, pull_down.stripes_of("gate")[0][0], gate_trunk[1])
+for track in (pull_up_tracks["gate"], pull_down_gate):
+    via2(gate_trunk[0] + 0.1, track[0] + 0.1, gate_trunk[1] - 0.1, track[1] - 0.1)
+rect("met3", gate_trunk[0], pull_down_gate[0] - 0.2, gate_trunk[1], pull_up_tracks["gate"][1] + 0.2)
+
+# vin: track to its ring on both sides, and out to the west edge
+pull_up.to_track("vin", pull_up_tracks["vin"])
+horizontal(pull_up_tracks["vin"], west, supply_ring[2])
+for x1 in (supply_ring[0], supply_ring[2] - TAP):
+    band(x1, x1 + TAP, pull_up_tracks["vin"])
+
+# amp_out: the follower's head bar up to the top edge
+upper = follower_ring[3] + WELL_OVER_TAP + 0.3
+bar = follower.bars["amp_out"][0]
+middle = (bar[0] + bar[1]) / 2
+via1(middle - 0.4, follower.head[0] + 0.09, middle + 0.4, follower.head[1] - 0.09)
+rect("met2", middle - 0.5, follower.head[0] + 0.005, middle + 0.5, upper)
+
+print("krest_buffer: markers and ports")
+extent = top.dbbox()
+rect("hvi", extent.left - HV_MARKER, extent.bottom - HV_MARKER, extent.right + HV_MARKER, extent.top + HV_MARKER)
+label("met2", "vin", west + 0.2, sum(pull_up_tracks["vin"]) / 2)
+label("met1", "gnd", right_edge / 2, -TAP / 2)
+label("met2", "sense_buffer", west + 0.2, sum(sense_row.head) / 2)
+label("met2", "buffer_source", west + 0.2, sum(bias_row.head) / 2)
+label("met2", "amp_out", middle, upper - 0.2)
+label("met3", "gate", sum(gate_trunk) / 2, sum(pull_up_tracks["gate"]) / 2)
+
+# implants and tip implant merged where their gaps are under the spacing rule
+for name, gap in (("nsdm", 0.38), ("psdm", 0.38), ("hvntm", 0.7)):
+    region = db.Region(top.shapes(index[name])).merged()
+    step = int(gap / 2 / layout.dbu) + 1
+    region = region.sized(step).sized(-step)
+    top.shapes(index[name]).clear()
+    top.shapes(index[name]).insert(region)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/krest_buffer.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+extent = top.dbbox()
+print(f"krest_buffer: {extent.width():.2f} x {extent.height():.2f} um, written to {output}")
