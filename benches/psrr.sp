@@ -13,7 +13,7 @@ resr esr_node 0 0.1
 
 * guess the divider and the pass gate, because res_xhigh_po has false
 * operating points of kilovolts that a poor first guess can fall into
-.nodeset v(vout)=1.8 v(xdut.xcore.fb)=1.2 v(xdut.gate)={vdd - 0.9} v(xdut.xcore.amp_out)={vdd - 2.0}
+.nodeset v(vout)=1.8 v(xdut.xcore.fb)=1.2 v(xdut.gate)={vdd - 0.9} v(xdut.xcore.amp_out)={vdd - 2.0} v(xdut.xcore.xamp.damp)={vdd - 1.2}
 + v(xdut.xcore.xdivider.xr1.t1)=1.8 v(xdut.xcore.xdivider.xr1.t2)=1.5
 + v(xdut.xcore.xdivider.xr2.t1)=1.5 v(xdut.xcore.xdivider.xr2.t2)=1.2
 + v(xdut.xcore.xdivider.xr3.t1)=1.2 v(xdut.xcore.xdivider.xr3.t2)=0.9
@@ -24,20 +24,20 @@ resr esr_node 0 0.1
 .control
 set num_threads=1
 
-* operating point; where gmin stepping lands on a false state, retry with
-* source stepping alone, and print no figure where both fail. Later analyses
-* start from this solution, so the first Newton pass is turned back on.
+* operating point by a transient from the full supply, because gmin
+* stepping at 10 mA overflows res_xhigh_po and ngspice counts that as an error
+optran 0 0 0 1u 2m 0
 op
-if abs(v(xdut.xcore.fb) - 1.2) > 0.1
-  echo "operating point: false state, retrying with source stepping"
-  option noopiter gminsteps=0
-  op
-  option noopiter=0
-end
 if abs(v(xdut.xcore.fb) - 1.2) > 0.1
   echo "operating point: no valid state found"
   quit 1
 end
+
+* state that the analysis uses
+let op_fb_v = v(xdut.xcore.fb)
+let op_gate_v = v(xdut.gate)
+let op_supply_ua = -i(vsupply) * 1e6
+print op_fb_v op_gate_v op_supply_ua
 ac lin 1 1k 1k
 let psrr_1khz_db = -db(v(vout) / v(vin_source))
 print psrr_1khz_db

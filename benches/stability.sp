@@ -20,7 +20,7 @@ iprobe_gate 0 gate dc 0 ac 0
 
 * guess the divider and the pass gate, because res_xhigh_po has false
 * operating points of kilovolts that a poor first guess can fall into
-.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(gate)={vdd - 0.9} v(xdut.amp_out)={vdd - 2.0}
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(gate)={vdd - 0.9} v(xdut.amp_out)={vdd - 2.0} v(xdut.xamp.damp)={vdd - 1.2}
 + v(xdut.xdivider.xr1.t1)=1.8 v(xdut.xdivider.xr1.t2)=1.5
 + v(xdut.xdivider.xr2.t1)=1.5 v(xdut.xdivider.xr2.t2)=1.2
 + v(xdut.xdivider.xr3.t1)=1.2 v(xdut.xdivider.xr3.t2)=0.9
@@ -32,9 +32,13 @@ iprobe_gate 0 gate dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* operating point; where gmin stepping lands on a false state, retry with
-* source stepping alone, and print no figure where both fail. Later analyses
-* start from this solution, so the first Newton pass is turned back on.
+* operating point. From 10 mA up it is found by a transient from the full
+* supply, because gmin stepping there overflows res_xhigh_po and ngspice
+* counts that as an error; below, the start-up overshoot would still be
+* decaying after 2 ms, so the ordinary op with the guesses above is used.
+if @iload[dc] >= 10m
+  optran 0 0 0 1u 2m 0
+end
 op
 if abs(v(xdut.fb) - 1.2) > 0.1
   echo "operating point: false state, retrying with source stepping"
@@ -46,6 +50,12 @@ if abs(v(xdut.fb) - 1.2) > 0.1
   echo "operating point: no valid state found"
   quit 1
 end
+
+* state that the loop analyses
+let op_fb_v = v(xdut.fb)
+let op_gate_v = v(gate)
+let op_supply_ua = -i(vsupply) * 1e6
+print op_fb_v op_gate_v op_supply_ua
 
 * voltage then current injection at vout
 alter vprobe_out acmag = 1

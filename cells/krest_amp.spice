@@ -22,13 +22,14 @@ xs2b fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 
 xs2c fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xs2d fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
-* sense_amp receiver only. It biases nothing, because a sense share in the
-* sinks flows through the uncascoded mirror and upsets it at full load.
-xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=15 as=15 pd=51.2 ps=51.2
-
-* cascodes
-xc1 mirror vcasn fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xc2 amp_out vcasn fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* cascodes, 9/10 of each folding node's current, 8/4 for matching
+xc1 mirror vcasn fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2 amp_out vcasn fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* replica cascodes, 1/10 of each folding node's current
+xr1 replica_diode vcasn fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 replica_out vcasn fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr1 replica_diode replica_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr2 replica_out replica_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror load, uncascoded, two 20 um sections set the gain
 xm1a mirror mirror mirror_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -36,8 +37,78 @@ xm1b mirror_mid mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1
 xm2a amp_out mirror out_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xm2b out_mid mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* compensation, 70 x 70 um MIM near 10 pF, top plate on the folding node
+* compensation and soft start, 70 x 70 um MIM near 10 pF, top plate on
+* the folding node
 xcc fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* damping: Cd from amp_out to a follower whose conductance tracks the load,
+* about 0.05 mS per ampere, so that amp_out's impedance above the Cd corner
+* falls with the load and the local loop through Cc stays damped
+* The follower copies the tail bias line, a quiet node that moves with vin
+* as amp_out does, so that line steps leave Cd's voltage alone.
+* sense_amp receiver, 50 uA at full load
+xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
+* follower tail, sense_amp / 300, clamped at one bias unit so that a
+* short or start-up cannot make the damping outweigh amp_out's drive
+xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=7.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* pair in weak inversion, so that G_d is the tail over 2 n Ut
+xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdb damp damp damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpd damp_diode damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpo damp damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cd, 50 x 50 um MIM near 5 pF, top plate on amp_out
+xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* pull-up boost: fires when the output-side cascode carries less than
+* 1/3 of its current in regulation, as when Cc pushes fold_out up
+xbc boost_up replica_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbr1 boost_up amp_source br1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbr2 br1 amp_source br2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbr3 br2 amp_source br3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbr4 br3 amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 2 uA source, shared with the current limit
+xbl up_limit amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbs amp_out boost_up up_limit vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* pull-down boost: the output-side cascode current beyond 1.25 times the
+* diode side's, amplified 10 times; during the soft start both are equal
+xdc1 copy_diode replica_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn1 copy_diode copy_diode gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn2 boost_down copy_diode gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc2 boost_down replica_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=20 ad=0.46 as=0.46 pd=4.38 ps=4.38
+xdd boost_down boost_down down_reference gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrr down_reference down_reference gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* its return diode keeps amp_out above the folding node, because a cascode
+* driven backwards would feed the sensing replica and latch the boost on
+xds amp_out boost_down down_return gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdr down_return down_return gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* current limit: above about 200 mA the sense share outweighs one bias
+* unit, and the pull-up boost's source lifts amp_out
+xlp limit_gate amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln1 limit_gate sense_amp ln1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln2 ln1 sense_amp ln2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln3 ln2 sense_amp ln3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln4 ln3 sense_amp ln4 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln5 ln4 sense_amp ln5 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln6 ln5 sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xls amp_out limit_gate up_limit vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* supply hold-off: a replica of the tail and of one input device, loaded
+* by 2/3 of its current, tells whether the pair has headroom; until it does,
+* hold_gate is high and xho lifts amp_out, so that the pass stays off
+xhs hold_source amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp hold_sense vref hold_source hold_source sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn1 hold_sense amp_source hn1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhn2 hn1 amp_source hn2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhn3 hn2 amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhq hold_gate hold_sense gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhu1 hold_gate amp_sink hu1 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhu2 hu1 amp_sink hu2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhu3 hu2 amp_sink hu3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xhu4 hu3 amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xho vin hold_gate amp_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw1 amp_out gnd 15f
