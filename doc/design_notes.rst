@@ -20,8 +20,9 @@ pass fully on, the large sense current also starves the mirror's diode and
 holds amp_out low.
 
 The share was removed. sense_amp now ends in an NMOS diode inside the
-amplifier and biases nothing. The local loop through Cc is therefore
-underdamped at high load (note 3).
+amplifier that sets the tail of the damping follower (note 11), which has
+no DC path to amp_out. The local loop through Cc was underdamped at high
+load until then (note 3).
 
 2. False operating points of res_xhigh_po
 -----------------------------------------
@@ -52,8 +53,8 @@ without the feedforward capacitor of note 10 read 22.3 degrees at 1 mA, 11.8 at 
 corner with 10 mOhm of ESR. A 10 mA step from 50 mA, run once at the typical
 corner with an earlier cut of the buffer, rang at about 525 kHz and lost
 about half its amplitude each half period. The fix needs a Cc path whose
-bandwidth follows the load while the mirror's current stays static. It is
-open, and the two stability rows are pending. The load-step rows are met.
+bandwidth follows the load while the mirror's current stays static. Notes
+11 to 17 build it as load-tracking damping of amp_out.
 
 4. Amplifier gain at the fast corner
 ------------------------------------
@@ -61,14 +62,20 @@ open, and the two stability rows are pending. The load-step rows are met.
 The no-load gain in the sign-off run is 55.8 dB at the typical corner and
 54.5 dB at the slow one, but 41.6 dB at the fast corner (ff, 70 C). It misses the 54 dB floor
 that the light-load margin and the 0.5 % gain share of the error budget
-assume. The regulation error at the fast corner is still 0.32 %. The cause
-and the fix are open.
+assume. The regulation error at the fast corner is still 0.32 %. With the
+damping of note 11 the light-load margin no longer depends on this gain
+(89 degrees or more below 30 uA at the fast corner). A mirror of three
+20 um sections lowered the fast-corner gain to 37.6 dB, and sections three
+times as wide gave 42.9 dB there but 51.0 dB at the typical corner, so the
+cause is not isolated and the item stays listed.
 
 5. Pass device width
 --------------------
 
 The plan estimated 8 mm for the pass. A 2 mm device measured at ss, 0 C and
-3.0 V needs its gate at 1.22 V for 50 mA, so 6 mm was chosen. The dropout
+3.0 V needs its gate at 1.22 V for 50 mA, so 6 mm was chosen first. The
+damping needed more gate margin at the slow corner (note 14), so the pass
+is now 8 mm. The figures below are those of the 6 mm device. The dropout
 bench at the slow corner puts the gate at 1.57 V at 50 mA, 0.21 V above the
 buffer's floor of 1.36 V, and the gate measures 4.9 pF near off and about
 7 pF at 50 mA.
@@ -76,8 +83,10 @@ buffer's floor of 1.36 V, and the gate measures 4.9 pF near off and about
 6. Buffer pole and input capacitance
 ------------------------------------
 
-The buffer's gate pole is 83 kHz at no load and 23 MHz at 50 mA, against
-aims of 100 kHz and 40 MHz. The dynamic pull-up is only 0.7 times the sense
+The buffer's gate pole was 83 kHz at no load and 23 MHz at 50 mA with the
+6 mm pass, against aims of 100 kHz and 40 MHz. With the 8 mm pass it is
+61 kHz and 18 MHz at the typical corner. The damped loop crosses over at
+250 kHz or less at full load, so the gate pole lies far above it. The dynamic pull-up is only 0.7 times the sense
 current because a larger one lowers the floor margin, and the 80 um
 follower that sets the floor adds about 97 fF at amp_out at no load.
 
@@ -85,8 +94,8 @@ follower that sets the floor adds about 97 fF at amp_out at no load.
 -------------------------------
 
 Three versions of the compensation were simulated at the typical corner
-with 10 mOhm of ESR. None meets 45 degrees at every load, so the stability
-and load-step rows stay open.
+with 10 mOhm of ESR, and none met 45 degrees at every load. The fourth,
+the load-tracking damping of notes 11 to 17, meets it at every point.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +116,10 @@ and load-step rows stay open.
      - 50.7 at 10 uA, 13.2 at 1 mA, 7.3 at 10 mA
      - The switch never turned on, because amp_out sits above its gate.
        The larger Cc helps light load and hurts the local loop
+   * - No sense share, Cc 10 pF, Cd 5 pF through an NMOS follower whose
+       tail is sense_amp / 300, slew boosts (notes 11 to 17)
+     - 55 or more at every load, ESR and corner
+     - Met. The lowest point is the typical corner at 10 uA and 10 mOhm
 
 8. Output left high by a slow supply ramp
 -----------------------------------------
@@ -116,9 +129,7 @@ With a 10 ms supply ramp at no load the output ends 43 mV (typical) to
 the supply is below about 2.5 V the input pair is starved and the pass is
 not held off, and with a slow ramp Cc carries too little current to hold
 it off either, so vout follows vin past 1.8 V. The 100 us ramp of the
-specification does not show it. The fix is open: the pass gate must be held
-high until the amplifier has headroom, for example by a supply detector on
-the bias block.
+specification does not show it. Note 17 adds a hold-off in the amplifier.
 
 9. Simulator settings of the sign-off
 -------------------------------------
@@ -128,8 +139,12 @@ In that mode DC sweeps of the whole regulator need gmin stepping at nearly
 every point, and gmin stepping reaches the false states of note 2. The
 regulation, dropout, quiescent and load-step benches are therefore
 transients that start from 0 V. The stability, noise and PSRR benches still
-need an operating point, and at some load points none is found without
-ngspice errors, so those points give no figure.
+need an operating point. From 10 mA up they now find it by a transient
+from the full supply (``optran 0 0 0 1u 2m 0`` before ``op``). Below
+10 mA the ordinary operating point is used, with a guess for the damping
+node as well (note 11). Without that guess the fast corner at 300 uA gave
+no figure. Every such bench prints fb, the pass gate and the supply
+current of the state that it analyses.
 
 10. Feedforward capacitor of the divider
 ----------------------------------------
@@ -138,5 +153,138 @@ The divider carries a feedforward MIM across its upper leg. The stability
 bench was run at the typical corner with 1, 3 and 10 pF. Larger values add
 1 to 3 degrees of margin between 1 and 30 uA but take 3 to 4 degrees at
 50 mA, where the margin is already lowest (10.9 degrees without it, 7.8
-with 1 pF, 6.7 with 10 pF at 10 mOhm). 1 pF was kept, and its value is to
-be chosen again with the compensation.
+with 1 pF, 6.7 with 10 pF at 10 mOhm). 1 pF was kept. It was not chosen
+again with the damping, since every point meets the margin with it.
+
+11. Load-tracking damping with ideal elements
+---------------------------------------------
+
+Before the damping went into transistors it was tried in a scratch copy at
+the typical corner, with an ideal conductance G_d in series with Cd from
+amp_out to 1.2 V, set by the sense current and limited to 0.07 V times
+G_d. With Cd of 15 pF the stability bench at 10 mOhm read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - G_d per ampere of load
+     - 50 mA
+     - 10 mA
+     - 1 mA
+     - 300 uA
+     - 30 uA
+   * - 0.01 mS/A
+     - 89.7
+     - 59.5
+     - 41.9
+     - 47.3
+     - 55.2
+   * - 0.02 mS/A
+     - 107.2
+     - 88.5
+     - 62.6
+     - 62.3
+     - 63.1
+   * - 0.05 mS/A
+     - 93.9
+     - 123.0
+     - 123.3
+     - 116.1
+     - 85.3
+   * - 0.3 mS/A
+     - 59.8
+     - 57.8
+     - 49.4
+     - 58.5
+     - 89.5
+
+With 0.05 mS/A and no clamp on the damping current, start-up at no load
+ended at 2.19 V and stayed there, and the 0 to 50 mA step undershot by
+382 mV. During start-up the pass is fully on, so the damping current
+reached 0.3 uA, more than the amplifier's 100 nA, and held amp_out near
+its own level. Clamping the damping current at 60 nA, below the
+amplifier's drive, gave a clean start-up (1.8027 V) and steps of 62 mV
+under and 47 mV over. The circuit therefore keeps 0.05 mS/A and clamps
+the follower's tail at one bias unit.
+
+12. First damping follower in transistors
+-----------------------------------------
+
+The first follower was a PMOS pair copying vref, with a tail of sense_amp
+/ 300 clamped near 40 nA, and Cd of 15 pF. At the typical corner every
+stability point read 80 degrees or more. The 0 to 50 mA step then
+undershot by 105 mV, and vout stayed about 115 mV low for 100 us. Cause:
+amp_out falls by about 1.7 V in the step and carries the damping node with
+it, and the follower then restores that node through Cd, pulling amp_out
+up with its whole clamped current against the amplifier's 90 nA. The
+restoring charge is Cd times the step of amp_out. Fix: a pull-down boost
+(note 13), Cd reduced to 5 pF, and the 8 mm pass of note 14.
+
+13. Slew boosts
+---------------
+
+A pull-up boost fires when the output-side cascode carries less than a
+third of its regulated current, which happens when Cc pushes fold_out up
+during a fast rise of vout. It needs no standing current beyond 10 nA.
+
+The first pull-down boost switched 0.5 uA onto amp_out when the output-side
+cascode carried 1.25 times the diode side's current. In start-up the
+output then oscillated between 1.85 V and 2.12 V at 36 Ohm, and at no load
+the regulator latched with vout at vin. Cause: the boost pulled amp_out
+below fold_out, the output cascode conducted backwards, and its replica,
+which senses that current, fed the boost further. Fix: the boost became
+linear (the excess current amplified ten times, no switch), and its
+output device returns through a diode that keeps amp_out above the
+folding node. That diode alone cut the boost to 5 pA at the slow corner,
+because it lifted the output device's source but not its reference's, so
+the reference now has a diode in the same ratio. During the soft start
+both cascodes carry the same current, so the pull-down boost stays idle.
+
+14. Headroom at the slow corner
+-------------------------------
+
+With the damping in place, the 0 to 50 mA step at the slow corner left
+vout 80 mV low 200 us after the step. amp_out sat at 0.63 V, where the
+output cascode leaves saturation, with the gate at 1.63 V, and the 6 mm
+pass needed a lower gate while the follower's restoring current was
+still flowing. A tail clamp three times lower gave 54 degrees at 50 mA
+and still left vout 43 mV low. The pass is now 8 mm (gate 1.63 V at
+50 mA in the dropout bench, droop 0.7 mV), and Cd is 5 pF, so the
+restoring charge is a third. After both the step left vout 6 mV low
+after 200 us at the slow corner.
+
+15. Line steps with the damping follower
+----------------------------------------
+
+The regulation bench then read 7.2 % at the typical corner and 8.8 % at
+the fast one. During the 3.6 to 5.0 V supply ramp at no load vout rose to
+1.93 V. The PMOS follower's output sits on a p+ drain in a well tied to
+its tail near 2.2 V, so the damping node could not rise above about
+2.8 V, and Cd then loaded amp_out while amp_out followed vin. Fix: an
+NMOS follower that copies the tail bias line, which sits 1.2 V below vin
+and so moves with vin as amp_out does at light load. The regulation error
+fell to 0.35 % at the typical corner and 0.41 % at the fast one.
+
+16. Release from a short at the fast corner
+-------------------------------------------
+
+The short-recovery bench holds vout at 0 V through 1 Ohm. At the fast
+corner the fully-on pass drove 1.36 A, so vout only fell to 1.36 V, and on
+release it reached 4.5 V before the loop could turn the pass off, then
+stayed there, since only the divider discharges it at no load. Fix: a
+current limit in the amplifier. Above about 200 mA a copy of sense_amp
+outweighs one bias unit and opens the pull-up boost's source onto amp_out.
+The short current is now 0.14 to 0.28 A, and vout returns within 5 % in
+105 to 360 us at every corner and both loads.
+
+17. Hold-off on a slow supply ramp
+----------------------------------
+
+With the damping in place a 10 ms ramp left vout 66 mV high at the fast
+corner, where the pass conducts from about 1.5 V of supply while the
+amplifier is still starved. A replica of the tail and one input device,
+loaded by two thirds of its current, now tells when the pair has
+headroom. Until then an NMOS follower lifts amp_out, so that the pass
+stays off. With half the current as the load the replica released at
+2.06 V and vout still ended 21 mV high. With two thirds, vout ends within
+5 mV of 1.8 V at every corner (doc/runs.rst).

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of Kresta-idle was reviewed twice by reading it against the
+The plan of Kresta-idle was reviewed three times by reading it against the
 specification. Each finding below was worked through by hand or by a short
 simulation before it was entered. Rows R1 to R7, N1 and N2 come from the
-first review, rows C1 to C5 from the second. A row whose covering run is
+first review, rows C1 to C5 from the second, and rows F1 to F6 from the
+review of the second frequency plan. A row whose covering run is
 not met yet is listed in ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -34,8 +35,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
        full load.
      - Serious
      - Confirmed in simulation (design note 3). The plan's fix, sense
-       current in both sinks, fails as C1 shows, and a fix that keeps the
-       mirror's current static is still open.
+       current in both sinks, fails as C1 shows. Cd on amp_out through a
+       follower whose conductance tracks the load damps the loop, and
+       every point now has 55 degrees or more (design notes 11 to 17).
      - Rows phase_margin and phase_margin_gate at 24 points per corner,
        and the load_step rows at 10 mOhm.
    * - R3
@@ -98,8 +100,11 @@ not met yet is listed in ``signoff/pending`` with its figure.
        latched DC state with the pass fully on. The share was removed.
        The suggested regulated cascode was analysed and not built: its
        own loop has the pole gm_c/Cc, so it cannot lower the folding
-       node's impedance above that frequency.
-     - Design note 1, rows regulation and accuracy.
+       node's impedance above that frequency. With the damping in place
+       sense_amp sets only the follower's tail, at most one bias unit,
+       and no share reaches the sinks or the mirror.
+     - Design note 1, rows regulation, accuracy, accuracy_high,
+       accuracy_low and short_recovery.
    * - C2
      - The loop through sense_amp, the sinks and the mirror bypasses
        vout, so a probe at vout cannot see it.
@@ -128,6 +133,63 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - At 300 mOhm the ESR zero lies below the full-load crossover, so
        the pass-gate pole must sit near 40 MHz.
      - Serious
-     - The buffer's gate pole is 23 MHz at 50 mA. At 300 mOhm the
-       full-load margin reads 53 degrees at the typical corner.
+     - Not fixed in the buffer. Its gate pole is 18 MHz at 50 mA with the
+       8 mm pass. The damping holds the full-load crossover at 250 kHz
+       or less, so the pole needs no longer sit near 40 MHz, and the
+       full-load margin at 300 mOhm reads 85 degrees or more.
      - Row phase_margin at 300 mOhm, figure buffer_step.gate_pole_mhz.
+   * - F1
+     - Load-dependent bias of the amplifier (the plan's mechanism (a)) needs
+       a cascode share near load/1700, leaves weak inversion long before
+       50 mA and still gives about 21 degrees there.
+     - Serious
+     - Not used. The amplifier's tail, sinks and mirror stay static.
+     - Rows phase_margin and phase_margin_gate at 24 points and every
+       corner.
+   * - F2
+     - A sense share in devices sized for 0.1 to 0.2 uA carries 25 to 100
+       times their current, and the regulator latches with vout at vin.
+     - Serious
+     - No share in static devices. sense_amp sets only the damping
+       follower's tail, clamped at one bias unit.
+     - Rows regulation and dropout at every corner, row short_recovery.
+   * - F3
+     - With damping on amp_out, amp_out's 170 nA cannot move Cd, so
+       start-up ends with vout at vin and the 50 to 0 mA step overshoots.
+     - Serious
+     - Confirmed with ideal elements (design note 11). The damping current
+       is clamped below the amplifier's own drive, a pull-up boost and a
+       linear pull-down boost drive amp_out during large moves and are
+       idle in regulation, and a current limit keeps a short from
+       saturating the loop (design notes 11 to 16).
+     - Rows startup_settling and startup_overshoot at both loads, rows
+       undershoot and overshoot at both ESRs, row short_recovery at both
+       loads, all at every corner.
+   * - F4
+     - A load-dependent share moves the DC gain and offset with the load
+       and costs about 3 % of output error at 50 mA.
+     - Serious
+     - Not used. The damping has no DC path to amp_out. The replica
+       cascodes that the boosts sense take a tenth of each folding node's
+       current in matched pairs.
+     - Rows accuracy, accuracy_high and accuracy_low, 30 samples at three
+       corners.
+   * - F5
+     - A tail share removes the Cc soft start, so the pass runs to its own
+       limit in start-up.
+     - Serious
+     - The tail stays static. The pull-down boost senses the two cascode
+       currents, which the soft start keeps equal, so it stays idle then.
+     - Rows startup_settling and startup_overshoot at both loads and
+       every corner.
+   * - F6
+     - A transient operating point with a supply ramp left a 50 mA load
+       unapplied while fb read 1.2 V, and the margin read 44 degrees
+       instead of 8.
+     - Minor
+     - The stability, noise and PSRR benches use the transient operating
+       point without a ramp from 10 mA up and the ordinary one with node
+       guesses below, and print fb, the pass gate and the supply current
+       of the state that they analyse.
+     - Figures op_fb_v, op_gate_v and op_supply_ua of benches stability,
+       noise and psrr at every point.
