@@ -44,6 +44,8 @@ noise v(vout) vreference dec 20 10 100k
 print onoise_total
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+echo "note: res_xhigh_po makes no thermal noise in .noise, so vn_uvrms leaves out the divider's and the bias resistor's noise"
+
 setplot noise1
 wrdata noise_density.dat onoise_spectrum
 .endc
