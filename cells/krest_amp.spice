@@ -109,10 +109,4 @@ xhu2 hu1 amp_sink hu2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.1
 xhu3 hu2 amp_sink hu3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xhu4 hu3 amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xho vin hold_gate amp_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw1 amp_out gnd 15f
-cw2 fold_out gnd 10f
-cw3 fold_diode gnd 10f
-cw4 mirror gnd 10f
 .ends krest_amp
