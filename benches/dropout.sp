@@ -23,6 +23,12 @@ tran 200n 2m uic
 meas tran vout_high find v(vout) at=1.499m
 meas tran vout_low find v(vout) at=1.999m
 meas tran gate_v find v(xdut.gate) at=1.999m
+
+* the droop means nothing unless the output regulates at 3.6 V first
+if abs(vout_high - 1.8) > 0.09
+  echo "dropout: output not regulated at 3.6 V, no figure"
+  quit 1
+end
 let droop_mv = (vout_high - vout_low) * 1000
 print droop_mv
 .endc
