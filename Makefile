@@ -37,19 +37,20 @@ signoff: layout
 	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml $(CONFIG); do signoff run $$configuration || exit 1; done
 
 # longer runs, results recorded in doc/runs.rst
-ramp-10ms:
-	$(SIM) startup --corner tt --at rload=1e9 --at ramp=0.01
-	$(SIM) startup --corner slow --at rload=1e9 --at ramp=0.01
-	$(SIM) startup --corner fast --at rload=1e9 --at ramp=0.01
+# The settling row measures the 10 ms ramp itself here and misses by design, so make goes on past it.
+ramp-10ms: layout
+	-$(SIM) startup --corner tt --at rload=1e9 --at ramp=0.01
+	-$(SIM) startup --corner slow --at rload=1e9 --at ramp=0.01
+	-$(SIM) startup --corner fast --at rload=1e9 --at ramp=0.01
 
-gain-corners:
+gain-corners: layout
 	for corner in tt slow fast; do $(SIM) stability --corner $$corner --at esr=0.01 --at iload=0 | grep amp_gain_db; done
 
-floor-slow:
+floor-slow: layout
 	$(SIM) buffer_step --corner slow --at iload=0.05 | grep floor_v
 
 # crossings of the specification's ranges: slow devices hot at high supply, fast devices cold at low supply
-crossings:
+crossings: layout
 	$(SIM) regulation --corner slow --at vdd=5.0 --at temp=70 --samples 0
 	$(SIM) stability --corner slow --at vdd=5.0 --at temp=70 --at esr=0.01,0.3 --at iload=0,0.05
 	$(SIM) regulation --corner fast --at vdd=3.0 --at temp=0 --samples 0

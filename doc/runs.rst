@@ -2,7 +2,9 @@ Recorded runs
 =============
 
 Runs too long for CI are make targets. Their results are recorded here,
-misses included. Every figure is from the schematic netlist.
+misses included. Every figure below comes from commit 9c9bedf, with the
+amplifier, buffer and bias simulated from their extracted layouts and the
+pass device and divider from their schematics.
 
 10 ms supply ramp
 -----------------
@@ -19,21 +21,53 @@ the end of the ramp.
      - Overshoot above the final value
      - vout at the end
    * - tt, 3.6 V, 27 C
-     - 5555 us
-     - 0.07 %
-     - 1.843 V
+     - 6507 us
+     - 0.06 %
+     - 1.8025 V
    * - ss, 3.0 V, 0 C
-     - 7238 us
-     - 0.04 %
-     - 1.857 V
+     - 8193 us
+     - 0.03 %
+     - 1.8010 V
    * - ff, 5.0 V, 70 C
-     - 3646 us
-     - 0.11 %
-     - 1.842 V
+     - 4472 us
+     - 0.09 %
+     - 1.8051 V
 
-The output enters the band while the supply is still rising, so the settling
-time measures the ramp. The output does not overshoot its final value, but
-that final value is 43 to 57 mV above 1.8 V. At no load only the divider
-can pull vout down once the amplifier wakes up, so the excess decays over
-seconds. At the slow corner it is 3.2 % and misses the accuracy limit while
-it lasts (design note 8).
+The output enters the band while the supply is still rising, so the
+settling time measures the ramp, and the start-up settling row is missed
+by design here. The supply hold-off in the amplifier keeps the pass off
+until the input pair has headroom, so the output ends within 6 mV of
+1.8 V at every corner. Before the hold-off it ended 43 to 57 mV high
+(design notes 8 and 17).
+
+Crossings
+---------
+
+``make crossings`` runs the regulation bench and the stability bench at no
+load and 50 mA, at both ESR limits, where the specification's ranges cross:
+slow devices at 5.0 V and 70 C, and fast devices at 3.0 V and 0 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Output error
+     - Margin at vout, no load
+     - Margin at vout, 50 mA, 10 mOhm
+     - Margin at vout, 50 mA, 300 mOhm
+     - No-load amplifier gain
+   * - ss, 5.0 V, 70 C
+     - 0.71 %
+     - 89.5 deg
+     - 55.2 deg
+     - 75.7 deg
+     - 45.5 dB
+   * - ff, 3.0 V, 0 C
+     - 0.43 %
+     - 81.6 deg
+     - 59.4 deg
+     - 82.6 deg
+     - 54.3 dB
+
+Every figure meets its row. The probe at the pass gate reads 70.9 deg or
+more at the same points.
