@@ -29,6 +29,7 @@ run: setup layout
 	$(SIM) startup --corner tt --at rload=1e9
 	$(SIM) load_step --corner tt --at esr=0.01
 	$(SIM) stability --corner tt --at esr=0.01 --at iload=0.01
+	$(SIM) model --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -153,8 +153,8 @@ The divider carries a feedforward MIM across its upper leg. The stability
 bench was run at the typical corner with 1, 3 and 10 pF. Larger values add
 1 to 3 degrees of margin between 1 and 30 uA but take 3 to 4 degrees at
 50 mA, where the margin is already lowest (10.9 degrees without it, 7.8
-with 1 pF, 6.7 with 10 pF at 10 mOhm). 1 pF was kept. It was not chosen
-again with the damping, since every point meets the margin with it.
+with 1 pF, 6.7 with 10 pF at 10 mOhm). 1 pF was kept then. With the
+damping in place and the blocks extracted, 3 pF is used (note 18).
 
 11. Load-tracking damping with ideal elements
 ---------------------------------------------
@@ -288,3 +288,71 @@ headroom. Until then an NMOS follower lifts amp_out, so that the pass
 stays off. With half the current as the load the replica released at
 2.06 V and vout still ended 21 mV high. With two thirds, vout ends within
 5 mV of 1.8 V at every corner (doc/runs.rst).
+
+18. Extraction of the drawn blocks
+----------------------------------
+
+With the amplifier, buffer and bias simulated from their layouts and Cff
+at 1 pF, the least margin fell to 45.3 degrees at 10 uA, at the typical
+corner. The extracted damping node carries about 80 fF of wiring, and
+Magic counts the wiring over each MIM as well, so the extracted
+capacitors read about 4 % above their drawn values. Cd at 2.5 pF and Cc at
+15 pF were tried and not adopted. Cff at 3 pF moves the divider's zero to about 22 kHz and
+lifts the least margin to 46.7 degrees at 10 uA. At the typical corner and
+100 uA the ordinary operating point of the extracted circuit first landed
+on a false state, so the stability bench retries with source stepping when
+fb is more than 100 mV from 1.2 V.
+
+19. Circuit faults once the blocks are drawn
+--------------------------------------------
+
+A fault patched into the bias schematic no longer reached any
+whole-circuit bench once the bias was simulated from its layout. Circuit
+faults therefore sit in the pass device and the divider, which stay
+schematic, and a layout fault covers the drawn bias. The sense fault, an
+amplifier sense device ten times too wide, first aimed at the dropout row.
+There it gave a small droop, because the current limit held the output low
+at 3.6 V as well. The dropout bench now gives no figure unless the output
+regulates at 3.6 V first, and the fault aims at the typical regulation row,
+which it misses because the limited output cannot carry 50 mA.
+
+20. Ground current read too early
+---------------------------------
+
+The quiescent bench averaged the supply current from 2 to 3 ms after
+start-up. The start-up overshoot then still decays through the divider,
+so the pass is off, the output capacitor feeds the divider, and the bench
+read 0.70 uA against 0.95 uA settled at 20 ms. The bench now averages over
+the tenth millisecond and subtracts the current at the regulator's output
+pin, so that the capacitor's current does not count. It reads 0.947 uA at
+the typical corner.
+
+21. Model of the output error
+-----------------------------
+
+The model breaks the loop at amp_out. The buffer and pass are swept
+against amp_out with vout held at 1.8 V, which gives the drive that each
+line and load point needs. The amplifier is then held at that drive by a
+test servo on fb, which gives its input error there. A plain sweep of fb
+spent most of its points with amp_out railed and took about a minute a
+sweep under the sign-off's simulator settings, against 10 s for all 15
+points with the servo. The whole circuit's DC output comes from operating
+points. The first try had no output capacitor, and the transient
+operating point from 10 mA up then did not finish, because the loop
+without its capacitor is not stable. The capacitor sets no DC level and is
+now in the deck. The amplifier's error did not move by 0.1 uV between no
+sense current and the full-load one, as the damping has no DC path to
+amp_out. Model and circuit agree within 3 uV at the typical corner.
+
+22. Noise of the poly resistors
+-------------------------------
+
+The noise model injects a current across each res_xhigh_po unit in turn,
+22 in all (six divider units and the bias resistor's 16 extracted
+segments), and weights its transfer to vout by 4kT/R. R comes from a lone
+copy of each geometry at the same corner (1.31 MOhm a divider unit at the
+typical corner). At 10 Hz the resistors give 255 nV/rtHz at vout, close
+to the 245 nV/rtHz that the divider's Thevenin resistance predicts. From
+10 Hz to 100 kHz they add 89 uVrms to the devices' 168 uVrms, so the
+output noise is 190 uVrms at 10 mA at the typical corner.
+

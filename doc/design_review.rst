@@ -5,8 +5,10 @@ The plan of Kresta-idle was reviewed three times by reading it against the
 specification. Each finding below was worked through by hand or by a short
 simulation before it was entered. Rows R1 to R7, N1 and N2 come from the
 first review, rows C1 to C5 from the second, and rows F1 to F6 from the
-review of the second frequency plan. A row whose covering run is
-not met yet is listed in ``signoff/pending`` with its figure.
+review of the second frequency plan. Rows D1 to D5 come from the
+datasheet's runs (``make datasheet``) on the circuit with the drawn blocks
+extracted. A row whose covering run is not met yet is listed in
+``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,8 @@ not met yet is listed in ``signoff/pending`` with its figure.
        at every supply, so an empty Cc acts as a soft start.
      - Rows startup_settling and startup_overshoot at both loads and
        every corner. The 10 ms ramp is ``make ramp-10ms``, recorded in
-       ``doc/runs.rst``. It leaves the output 2.4 to 3.2 % high at no
-       load (design note 8).
+       ``doc/runs.rst``. With the supply hold-off it leaves the output
+       within 6 mV of 1.8 V at no load (design notes 8 and 17).
    * - R2
      - Above gm_c/Cc the path vout, Cc, cascode, amp_out, buffer, pass
        closes a local loop with two integrators, which rings at mid and
@@ -36,8 +38,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - Serious
      - Confirmed in simulation (design note 3). The plan's fix, sense
        current in both sinks, fails as C1 shows. Cd on amp_out through a
-       follower whose conductance tracks the load damps the loop, and
-       every point now has 55 degrees or more (design notes 11 to 17).
+       follower whose conductance tracks the load damps the loop. With
+       the drawn blocks extracted every point has 46.7 degrees or more,
+       least at 10 uA (design notes 11 to 18).
      - Rows phase_margin and phase_margin_gate at 24 points per corner,
        and the load_step rows at 10 mOhm.
    * - R3
@@ -52,9 +55,9 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - Sized for a 1.2 V gate, the pass needed 1.33 V at ss, 0 C and
        3.0 V, above the buffer's floor once body effect was counted.
      - Serious
-     - The follower's n-well is tied to its source. The pass is 6 mm at
-       0.5 um and carries 50 mA at ss, 0 C and 3.0 V with its gate at
-       1.57 V, against a floor of 1.36 V.
+     - The follower's n-well is tied to its source. The pass is 8 mm at
+       0.5 um and carries 50 mA at ss, 0 C and 3.0 V with its gate near
+       1.63 V, above the buffer's floor (design notes 5 and 14).
      - Row dropout, figures dropout.gate_v and buffer_step.floor_v.
    * - R5
      - Weak-inversion sinks and mirrors would add 1.9 % of output error
@@ -89,7 +92,8 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - Not adopted
      - The simulated drift is stated beside the drift from the model's
        tc1. It is not a circuit fault.
-     - Row bias_startup at the fast corner.
+     - Row bias_startup at the fast corner, and the datasheet's plot of
+       the core current against temperature with and without tc1.
    * - C1
      - Sense current in the sinks flows through the PMOS mirror, so the
        gain falls at full load and the mirror's mismatch and drain
@@ -118,9 +122,13 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - Whole-circuit rows run on the schematic leaves, and drawn leaves
        lose their estimated wire loads.
      - Serious
-     - No leaf is drawn yet. Once one is, the whole-circuit decks must
-       include its extracted netlist and fail when it is missing.
-     - Pending item extracted_top.
+     - The amplifier, buffer and bias are drawn. Each has its layout key
+       in ``signoff/krest_idle.toml``, so every whole-circuit bench
+       simulates its extracted netlist and a missing layout fails the
+       run. Their ``* wire loads`` lines are gone. The pass device and
+       divider stay schematic with their estimated loads.
+     - Every whole-circuit row, whose figures name the netlist that made
+       them. Layout fault layout_bias_injector_open.
    * - C4
      - A 3-sigma of an error magnitude folds negative errors onto
        positive ones and passes a spread beyond 3 %.
@@ -135,8 +143,10 @@ not met yet is listed in ``signoff/pending`` with its figure.
      - Serious
      - Not fixed in the buffer. Its gate pole is 18 MHz at 50 mA with the
        8 mm pass. The damping holds the full-load crossover at 250 kHz
-       or less, so the pole needs no longer sit near 40 MHz, and the
-       full-load margin at 300 mOhm reads 85 degrees or more.
+       or less, so the pole need no longer sit near 40 MHz. The
+       full-load margin at 300 mOhm reads 77.9 degrees at the typical
+       corner and 75.7 degrees or more at the crossings of
+       ``doc/runs.rst``.
      - Row phase_margin at 300 mOhm, figure buffer_step.gate_pole_mhz.
    * - F1
      - Load-dependent bias of the amplifier (the plan's mechanism (a)) needs
@@ -193,3 +203,49 @@ not met yet is listed in ``signoff/pending`` with its figure.
        of the state that they analyse.
      - Figures op_fb_v, op_gate_v and op_supply_ua of benches stability,
        noise and psrr at every point.
+   * - D1
+     - A supply step from 3.0 to 5.0 V in 1 us at no load lifts vout by
+       225 mV at the typical corner, and vout stays near 2.03 V, because
+       only the divider discharges the 1 uF capacitor. At 10 mA the step
+       is 241 mV and decays at the 10 mV/us that the load allows.
+     - Serious
+     - None yet, and the cause is not isolated. The specification sets no
+       limit on a line transient, and the datasheet states the figures.
+       The item is open as line_step_recovery in ``signoff/pending``.
+     - Datasheet run line_step at no load and 10 mA.
+   * - D2
+     - After a 0 to 50 mA step at 10 mOhm, vout rings near 300 kHz for
+       about 40 us, with its first peak 70 mV above the level before the
+       step, decaying by about 0.65 a cycle. The overshoot row judges the
+       50 to 0 mA step only. At 300 mOhm the peak is 7 mV. Every peak
+       stays within the 150 mV limits.
+     - Serious
+     - None yet, and the cause is not isolated. The small-signal margin
+       at 50 mA and 10 mOhm is 55.9 degrees, which would ring less. The
+       item is open as load_step_ringing in ``signoff/pending``.
+     - Datasheet run load_step_wave at both ESRs.
+   * - D3
+     - The quiescent bench averaged the supply current 2 to 3 ms after
+       start-up, while the output capacitor still fed the divider, and
+       read 0.70 uA against 0.95 uA settled.
+     - Minor
+     - The bench averages over the tenth millisecond and subtracts the
+       current at the output pin (design note 20).
+     - Row ground_current, and the datasheet's ground current curve.
+   * - D4
+     - At the slow corner and 50 mA the output leaves regulation near a
+       2.80 V supply and falls towards 0 V instead of following the
+       supply.
+     - Minor
+     - None. The supply lies below the specification's 3.0 V minimum
+       there. The datasheet states the supply at which the output falls
+       20 mV. The cause is not isolated.
+     - Datasheet run dropout_curve at the slow and typical corners.
+   * - D5
+     - At 3 mA the stability bench's operating point prints a singular
+       matrix at the divider and falls back to gmin stepping.
+     - Minor
+     - None needed. The state that it reaches regulates, and the bench
+       prints fb (1.1994 V at the typical corner) for every point.
+     - Figure stability.op_fb_v at 3 mA.
+

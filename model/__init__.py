@@ -1,0 +1,1 @@
+"""Output error and noise model of Kresta-idle"""
