@@ -4,10 +4,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/krest_idle.toml
 SIM = signoff sim $(CONFIG)
+CURVES = signoff sim datasheet/curves.toml
 DRAWN = krest_amp krest_bias krest_buffer
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup layout pictures run test signoff ramp-10ms gain-corners floor-slow crossings
+.PHONY: setup layout pictures run test signoff datasheet ramp-10ms gain-corners floor-slow crossings
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -36,6 +37,29 @@ test: setup
 
 signoff: layout
 	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml $(CONFIG); do signoff run $$configuration || exit 1; done
+
+# datasheet curves, each plot naming its run; the PNGs in doc/ are committed with this target as their generator
+datasheet: setup layout
+	$(CURVES) ground_current_curve --corner tt,slow,fast --at iload=0,1e-6,1e-5,1e-4,1e-3,0.01,0.05 -j 4 --out build/datasheet/ground_current_curve
+	$(PYTHON) datasheet/plot_ground_current.py build/datasheet/ground_current_curve
+	$(CURVES) dropout_curve --corner tt,slow --at iload=0.01,0.05 --at vdd=3.6 -j 4 --out build/datasheet/dropout_curve
+	$(PYTHON) datasheet/plot_dropout.py build/datasheet/dropout_curve
+	$(CURVES) regulation_curve --corner tt,slow,fast -j 4 --out build/datasheet/regulation_curve
+	$(PYTHON) datasheet/plot_regulation.py build/datasheet/regulation_curve
+	$(CURVES) bias_temperature --corner tt --at temp=0,27,70 -j 4 --out build/datasheet/bias_temperature
+	$(PYTHON) datasheet/plot_bias_temperature.py build/datasheet/bias_temperature
+	$(CURVES) stability_curve --corner tt --at esr=0.01,0.3 --at iload=0,1e-6,3e-6,1e-5,3e-5,1e-4,3e-4,1e-3,3e-3,0.01,0.03,0.05 -j 4 --out build/datasheet/stability_curve
+	$(PYTHON) datasheet/plot_phase_margin.py build/datasheet/stability_curve
+	$(CURVES) line_step --corner tt --at iload=0,0.01 -j 4 --out build/datasheet/line_step
+	$(PYTHON) datasheet/plot_line_step.py build/datasheet/line_step
+	$(CURVES) load_step_wave --corner tt --at esr=0.01,0.3 -j 4 --out build/datasheet/load_step_wave
+	$(PYTHON) datasheet/plot_load_step.py build/datasheet/load_step_wave
+	$(CURVES) startup_wave --corner tt --at rload=36,1e9 -j 4 --out build/datasheet/startup_wave
+	$(PYTHON) datasheet/plot_startup.py build/datasheet/startup_wave
+	$(CURVES) psrr_curve --corner tt,slow,fast -j 4 --out build/datasheet/psrr_curve
+	$(PYTHON) datasheet/plot_psrr.py build/datasheet/psrr_curve
+	$(SIM) noise --corner tt,slow,fast -j 4 --out build/datasheet/noise
+	$(PYTHON) datasheet/plot_noise.py build/datasheet/noise
 
 # longer runs, results recorded in doc/runs.rst
 # The settling row measures the 10 ms ramp itself here and misses by design, so make goes on past it.

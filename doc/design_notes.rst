@@ -356,3 +356,16 @@ to the 245 nV/rtHz that the divider's Thevenin resistance predicts. From
 10 Hz to 100 kHz they add 89 uVrms to the devices' 168 uVrms, so the
 output noise is 190 uVrms at 10 mA at the typical corner.
 
+
+23. Line step with an ideal supply coupling
+-------------------------------------------
+
+A supply step from 3.0 to 5.0 V in 1 us lifts vout 225 mV at no load
+(design review D1), because amp_out, and with it the pass gate, stays
+behind the supply while the pass turns on. In a scratch copy an ideal
+2 pF capacitor from vin to amp_out was tried at the typical corner. The
+step then lifted vout 6.2 mV at no load and 163 mV at 10 mA instead of
+241 mV. But amp_out sees the capacitor as a load to AC ground, and the
+margin fell to 16.5 degrees at 10 uA and 36.6 degrees at no load. A
+coupling that acts only on large supply edges, through a threshold, would
+be needed. It is not built, and the item stays open.

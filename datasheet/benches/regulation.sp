@@ -1,0 +1,96 @@
+* Output over line and load
+.include cells/krest_idle.spice
+
+* The regulator starts from 0 V and visits every load in rising order. At
+* each load the supply ramps from 3.0 V to vdd and to 5.0 V and back, in
+* 100 us ramps with 200 us dwells, and vout is read at the end of each
+* dwell. A transient is used because operating points of this circuit can
+* land on false states of res_xhigh_po at kilovolts. At light load only the
+* divider pulls vout down, so a reading after a supply rise can sit a few
+* mV high, and the readings keep that error.
+.param ramp=100u dwell=200u
+.param level={ramp + dwell}
+.param start=1m
+.param block={4 * level}
+
+* supply sequence for each load: 3.0 V, vdd, 5.0 V, back to 3.0 V
+vsupply vin_source 0 pwl(0 0 100u 3.0
++ {start + 0*block + 1*level} 3.0 {start + 0*block + 1*level + ramp} {vdd}
++ {start + 0*block + 2*level} {vdd} {start + 0*block + 2*level + ramp} 5.0
++ {start + 0*block + 3*level} 5.0 {start + 0*block + 3*level + ramp} 3.0
++ {start + 1*block + 1*level} 3.0 {start + 1*block + 1*level + ramp} {vdd}
++ {start + 1*block + 2*level} {vdd} {start + 1*block + 2*level + ramp} 5.0
++ {start + 1*block + 3*level} 5.0 {start + 1*block + 3*level + ramp} 3.0
++ {start + 2*block + 1*level} 3.0 {start + 2*block + 1*level + ramp} {vdd}
++ {start + 2*block + 2*level} {vdd} {start + 2*block + 2*level + ramp} 5.0
++ {start + 2*block + 3*level} 5.0 {start + 2*block + 3*level + ramp} 3.0
++ {start + 3*block + 1*level} 3.0 {start + 3*block + 1*level + ramp} {vdd}
++ {start + 3*block + 2*level} {vdd} {start + 3*block + 2*level + ramp} 5.0
++ {start + 3*block + 3*level} 5.0 {start + 3*block + 3*level + ramp} 3.0
++ {start + 4*block + 1*level} 3.0 {start + 4*block + 1*level + ramp} {vdd}
++ {start + 4*block + 2*level} {vdd} {start + 4*block + 2*level + ramp} 5.0
++ {start + 4*block + 3*level} 5.0 {start + 4*block + 3*level + ramp} 3.0)
+rsupply vin_source vin 0.1
+vreference vref_source 0 1.2
+rreference vref_source vref 10k
+xdut vin vout vref 0 krest_idle
+cload vout esr 1u
+resr esr 0 0.1
+
+* loads 0, 1 uA, 1 mA, 10 mA and 50 mA, each rising over one ramp
+iload vout 0 pwl(0 0
++ {start + 1*block} 0 {start + 1*block + ramp} 1u
++ {start + 2*block} 1u {start + 2*block + ramp} 1m
++ {start + 3*block} 1m {start + 3*block + ramp} 10m
++ {start + 4*block} 10m {start + 4*block + ramp} 50m)
+
+.save v(vout) v(timing_start) v(timing_level) v(timing_block) v(supply_level)
+
+* the sequence's timing and the corner's supply, carried to the control
+* section so that each is set once
+vtiming_start timing_start 0 {start}
+vtiming_level timing_level 0 {level}
+vtiming_block timing_block 0 {block}
+vsupply_level supply_level 0 {vdd}
+
+.control
+set num_threads=1
+
+* more digits in the table than the default six
+set csnumprec=10
+
+tran 200n 7.05m uic
+
+* readings at the end of each dwell: 3.0 V, vdd and 5.0 V at each load
+let start = v(timing_start)[0]
+let level = v(timing_level)[0]
+let block = v(timing_block)[0]
+compose loads values 0 1e-6 1e-3 1e-2 5e-2
+let vdd_level = v(supply_level)[0]
+compose supplies values 3.0 $&vdd_level 5.0
+set names = ( vout_3v0_0ma_v vout_vdd_0ma_v vout_5v0_0ma_v
++ vout_3v0_1ua_v vout_vdd_1ua_v vout_5v0_1ua_v
++ vout_3v0_1ma_v vout_vdd_1ma_v vout_5v0_1ma_v
++ vout_3v0_10ma_v vout_vdd_10ma_v vout_5v0_10ma_v
++ vout_3v0_50ma_v vout_vdd_50ma_v vout_5v0_50ma_v )
+
+* table of supply, load and output for the datasheet
+echo "supply_v load_a vout_v" > regulation.dat
+let count = 1
+let load_step = 0
+while load_step < 5
+  let supply_step = 1
+  while supply_step < 4
+    let moment = start + load_step * block + supply_step * level - 1u
+    meas tran $names[$&count] find v(vout) at=$&moment
+    let reading = $names[$&count]
+    let supply = supplies[supply_step - 1]
+    let load = loads[load_step]
+    echo "$&supply $&load $&reading" >> regulation.dat
+    let count = count + 1
+    let supply_step = supply_step + 1
+  end
+  let load_step = load_step + 1
+end
+.endc
+.end

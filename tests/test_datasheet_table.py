@@ -1,0 +1,58 @@
+"""Tests of the datasheet's row table"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "datasheet"))
+import table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+MARGIN = {"name": "phase_margin", "figure": "stability.pm_deg", "min": 45.0, "unit": "deg"}
+SIGNED = {"name": "accuracy_low", "figure": "regulation.error_low_pct", "min": -3.0, "max": 3.0, "unit": "%"}
+MODEL = {"name": "model_agreement", "figure": "model.dc_error_mv", "max": 5.0, "unit": "mV"}
+
+
+def test_worst_of_a_lower_bound_in_both_orders():
+    entries = [(80.0, "extracted"), (46.7, "extracted"), (77.9, "extracted")]
+    assert table.worst(MARGIN, entries)[0] == 46.7
+    assert table.worst(MARGIN, entries[::-1])[0] == 46.7
+
+
+def test_worst_of_two_bounds_in_both_orders():
+    entries = [(2.9, "extracted"), (-2.0, "extracted")]
+    assert table.worst(SIGNED, entries)[0] == 2.9
+    assert table.worst(SIGNED, entries[::-1])[0] == 2.9
+    assert table.worst(SIGNED, [(-2.95, "extracted"), (2.0, "extracted")])[0] == -2.95
+
+
+def test_table_from_a_run():
+    values = table.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    lines = table.table([MARGIN, SIGNED, MODEL], values, "a test run")
+    text = "\n".join(lines)
+    assert "   * - phase_margin\n     - at least 45 deg\n     - 46.7\n     - 60\n     - 70\n     - extracted" in text
+    assert "   * - accuracy_low\n     - -3 to 3 %\n     - -1.5\n     - 2.9\n     - -0.5" in text
+    assert "     - 0.0026\n     - 0.004\n     - 0.003\n     - model" in text
+
+
+def test_missing_corner_fails():
+    values = table.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    del values["phase_margin"]["fast"]
+    with pytest.raises(table.TableError):
+        table.table([MARGIN], values, "a test run")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(table.TableError):
+        table.read_values(os.path.join(CASES, "datasheet_values_garbled.csv"))
+
+
+def test_missing_file_fails():
+    with pytest.raises(table.TableError):
+        table.read_values(os.path.join(CASES, "datasheet_values_absent.csv"))
+
+
+def test_every_configured_row_has_a_bound():
+    for row in table.rows():
+        assert table.limit_text(row)
