@@ -8,7 +8,7 @@ CURVES = signoff sim datasheet/curves.toml
 DRAWN = krest_amp krest_bias krest_buffer
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup layout pictures run test signoff datasheet ramp-10ms gain-corners floor-slow crossings
+.PHONY: setup layout pictures run test signoff datasheet rows ramp-10ms gain-corners floor-slow crossings
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -60,6 +60,10 @@ datasheet: setup layout
 	$(PYTHON) datasheet/plot_psrr.py build/datasheet/psrr_curve
 	$(SIM) noise --corner tt,slow,fast -j 4 --out build/datasheet/noise
 	$(PYTHON) datasheet/plot_noise.py build/datasheet/noise
+
+# datasheet's row table, from the values of the last sign-off run of the whole circuit
+rows:
+	$(PYTHON) datasheet/table.py build/signoff/krest_idle/spec/values.csv doc/datasheet_rows.rst "signoff run $(CONFIG) at commit $$(git rev-parse --short HEAD)"
 
 # longer runs, results recorded in doc/runs.rst
 # The settling row measures the 10 ms ramp itself here and misses by design, so make goes on past it.

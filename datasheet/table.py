@@ -3,6 +3,7 @@
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -10,6 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGURATIONS = ["signoff/krest_idle.limits.toml", "signoff/krest_idle.toml"]
 CORNERS = ["tt", "slow", "fast"]
 MODEL_BENCHES = {"model", "noise"}
+# signoff labels a netlist "configured" when every block in it is drawn and
+# extracted, and "schematic" when some block is still a schematic
+NETLISTS = {"configured": "layout", "schematic": "layout and schematic"}
 USAGE = "usage: python3 datasheet/table.py VALUES_CSV OUTPUT_RST RUN"
 
 
@@ -42,7 +46,9 @@ def read_values(path):
                 raise TableError(f"{path}:{line}: unparsed value {record['value']!r}") from None
             if not math.isfinite(value):
                 raise TableError(f"{path}:{line}: value is not finite")
-            corner = record["where"].replace("_", " ").split()[0] if record["where"] else ""
+            corner = re.split(r"[ ,_]+", record["where"])[0]
+            if record["netlist"] not in NETLISTS:
+                raise TableError(f"{path}:{line}: unknown netlist {record['netlist']!r}")
             if corner not in CORNERS:
                 raise TableError(f"{path}:{line}: unknown corner in {record['where']!r}")
             values.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
@@ -80,7 +86,7 @@ def limit_text(row):
 def source(row, netlists):
     if row["figure"].split(".")[0] in MODEL_BENCHES:
         return "model"
-    return ", ".join(sorted(netlists))
+    return ", ".join(sorted(NETLISTS[netlist] for netlist in netlists))
 
 
 def table(limits, values, run):
@@ -105,7 +111,7 @@ def table(limits, values, run):
         netlists = set()
         for corner in CORNERS:
             if corner not in corners:
-                cells.append("")
+                cells.append("n/a")
                 continue
             if corner not in measured:
                 raise TableError(f"row {row['name']}: no value at {corner}")

@@ -144,8 +144,8 @@ extracted. A row whose covering run is not met yet is listed in
      - Not fixed in the buffer. Its gate pole is 18 MHz at 50 mA with the
        8 mm pass. The damping holds the full-load crossover at 250 kHz
        or less, so the pole need no longer sit near 40 MHz. The
-       full-load margin at 300 mOhm reads 77.9 degrees at the typical
-       corner and 75.7 degrees or more at the crossings of
+       full-load margin at 300 mOhm reads 76.0 degrees or more at the
+       three corners and 75.7 degrees or more at the crossings of
        ``doc/runs.rst``.
      - Row phase_margin at 300 mOhm, figure buffer_step.gate_pole_mhz.
    * - F1

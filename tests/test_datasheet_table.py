@@ -15,25 +15,38 @@ MODEL = {"name": "model_agreement", "figure": "model.dc_error_mv", "max": 5.0, "
 
 
 def test_worst_of_a_lower_bound_in_both_orders():
-    entries = [(80.0, "extracted"), (46.7, "extracted"), (77.9, "extracted")]
+    entries = [(80.0, "schematic"), (46.7, "schematic"), (77.9, "schematic")]
     assert table.worst(MARGIN, entries)[0] == 46.7
     assert table.worst(MARGIN, entries[::-1])[0] == 46.7
 
 
 def test_worst_of_two_bounds_in_both_orders():
-    entries = [(2.9, "extracted"), (-2.0, "extracted")]
+    entries = [(2.9, "schematic"), (-2.0, "schematic")]
     assert table.worst(SIGNED, entries)[0] == 2.9
     assert table.worst(SIGNED, entries[::-1])[0] == 2.9
-    assert table.worst(SIGNED, [(-2.95, "extracted"), (2.0, "extracted")])[0] == -2.95
+    assert table.worst(SIGNED, [(-2.95, "schematic"), (2.0, "schematic")])[0] == -2.95
 
 
 def test_table_from_a_run():
     values = table.read_values(os.path.join(CASES, "datasheet_values.csv"))
     lines = table.table([MARGIN, SIGNED, MODEL], values, "a test run")
     text = "\n".join(lines)
-    assert "   * - phase_margin\n     - at least 45 deg\n     - 46.7\n     - 60\n     - 70\n     - extracted" in text
+    assert "   * - phase_margin\n     - at least 45 deg\n     - 46.7\n     - 60\n     - 70\n     - layout and schematic" in text
     assert "   * - accuracy_low\n     - -3 to 3 %\n     - -1.5\n     - 2.9\n     - -0.5" in text
     assert "     - 0.0026\n     - 0.004\n     - 0.003\n     - model" in text
+
+
+def test_drawn_blocks_alone_read_as_layout():
+    values = table.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    row = {"name": "bias_startup", "figure": "bias_startup.core_na", "min": 10.0, "unit": "nA", "corners": ["tt"]}
+    assert table.table([row], values, "a test run")[-1] == "     - layout"
+
+
+def test_unknown_netlist_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnoise,tt,190.2,uVrms,guessed\n")
+    with pytest.raises(table.TableError):
+        table.read_values(str(path))
 
 
 def test_missing_corner_fails():

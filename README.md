@@ -1,70 +1,99 @@
 # Kresta-idle
 
-Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input.
+Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. The amplifier, buffer and bias are drawn, and every whole-circuit figure below is simulated with their extracted layouts.
 
 ```
- vin ──┬──────────────┬───────────────────────┬────────────────────┐
-  ┌────┴─────┐  ┌─────┴───────┐ amp_out  ┌────┴──────┐  gate  ┌────┴────────┐
-  │  bias    │─▶│ error amp   │─────────▶│  buffer   │───────▶│ pass PMOS   │
-  │ beta-mul │  │ PMOS pair,  │          │ follower +│◀───────│ 6 mm, two   │
-  │ +startup │─▶│ NMOS folding│◀─────────┼───────────┼────────│ sense 1/1000│
-  └──────────┘  └─┬──▲───▲────┘ sense_amp└───────────┘sense_   └────┬────────┘
-                  │  │   │ fb                          buffer        │ vout
-             Cc ──┘  │   └─────────── divider ◀─────────────────────┼──▶ 1 uF + ESR
-  (10 pF, vout to   vref 1.2 V     (2.4 M / 4.8 M, Cff 1 pF)         │
+ vin ──┬──────────────┬────────────────────────┬─────────────────────┐
+  ┌────┴─────┐  ┌─────┴────────┐ amp_out  ┌────┴──────┐  gate  ┌─────┴───────┐
+  │  bias    │─▶│ error amp    │─────────▶│  buffer   │───────▶│ pass PMOS   │
+  │ beta-mul │  │ PMOS pair,   │          │ follower +│◀───────│ 8 mm, two   │
+  │ +startup │─▶│ NMOS folding,│◀─────────┼───────────┼────────│ sense 1/1000│
+  └──────────┘  │ Cd damping,  │ sense_amp└───────────┘sense_   └─────┬───────┘
+                │ boosts, limit│                       buffer         │ vout
+                │ hold-off     │                                      │
+                └─┬──▲───▲─────┘                                      │
+                  │  │   │ fb                                         │
+             Cc ──┘  │   └─────────── divider ◀───────────────────────┼──▶ 1 uF + ESR
+  (10 pF, vout to   vref 1.2 V     (2.4 M / 4.8 M, Cff 3 pF)          │
    output-side folding node)
 ```
 
-All figures below come from one run of `signoff run signoff/krest_idle.toml` on the schematic netlists (no block is drawn yet) at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The worst corner is named.
+## Results
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| regulation_typical, output error | at most 3 % | 0.245 % | tt | met |
-| regulation, output error | at most 3 % | 0.357 % | slow | met |
-| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.19 % | slow | met |
-| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.27 % and -1.48 % | slow | met |
-| ground_current, no load | at most 2 uA | 0.896 uA | tt | met |
-| dropout, 50 mA | at most 20 mV | 0.31 mV | slow | met |
-| phase_margin, probe at vout | at least 45 deg | 7.8 deg, 8 of 72 points without a value | tt, 50 mA, 10 mOhm | missed, pending |
-| phase_margin_gate, probe at the pass gate | at least 45 deg | 12.1 deg | tt, 50 mA, 10 mOhm | missed, pending |
-| buffer_stability, gate overshoot | at most 20 % | 2.54 % | fast, no load | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 41.6 mV | slow, 10 mOhm | met |
-| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 23.9 mV | slow, 10 mOhm | met |
-| startup_settling, 100 us ramp | at most 1000 us | 360 us | slow, 36 Ohm | met |
-| startup_overshoot | at most 5 % | 0 % | all | met |
-| bias_startup, core current | at least 10 nA | 33.3 nA | slow | met |
-| model_agreement | at most 5 mV | no model yet | | pending |
-| noise, stretch | at most 300 uVrms | no value at two corners | | printed only |
-| psrr, stretch | at least 40 dB | no value at two corners | | printed only |
+Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit ab9726c, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics. The worst corner is named.
 
-The regulator is not signed off. Its open items, each with its reason, are in `signoff/pending`, and the failures met during design are in `doc/design_notes.rst`.
+| Row | Limit | Result | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| regulation_typical, output error | at most 3 % | 0.407 % | tt | layout and schematic | met |
+| regulation, output error | at most 3 % | 0.647 % | slow | layout and schematic | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.91 % | slow | layout and schematic | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.99 % and -1.49 % | slow | layout and schematic | met |
+| ground_current, no load | at most 2 uA | 0.947 uA | tt | layout and schematic | met |
+| dropout, 50 mA | at most 20 mV | 0.79 mV | slow | layout and schematic | met |
+| phase_margin, probe at vout, 24 points | at least 45 deg | 46.7 deg | tt, 10 uA, 10 mOhm | layout and schematic | met |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 51.8 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
+| buffer_stability, gate overshoot | at most 20 % | 1.79 % | fast, 50 mA | layout and schematic | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 80.4 mV | tt, 10 mOhm | layout and schematic | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 53.0 mV | slow, 10 mOhm | layout and schematic | met |
+| startup_settling, 100 us ramp | at most 1000 us | 502 us | slow, 36 Ohm | layout and schematic | met |
+| startup_overshoot | at most 5 % | 0.014 % | tt, no load | layout and schematic | met |
+| bias_startup, core current | at least 10 nA | 33.3 nA | slow | layout | met |
+| short_recovery, after a 200 us short | at most 1000 us | 353 us | slow, 36 Ohm | layout and schematic | met |
+| model_agreement, DC output error | at most 5 mV | 0.135 mV | fast | model | met |
+| noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 194 uVrms | slow | model | met |
+| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 39.6 dB | slow | layout and schematic | missed, printed only |
+
+"Layout and schematic" means the amplifier, buffer and bias extracted from their layouts and the pass device and divider from their schematics. "Layout" means the bias alone, extracted. The three drawn blocks pass DRC and LVS and their own rows (krest_amp, krest_bias and krest_buffer configurations), and the three planted faults of the whole circuit and the layout fault of the bias are caught.
+
+The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
+
+The regulator is not signed off while `signoff/pending` lists open items, each with its reason. The failures met during design are in `doc/design_notes.rst`, and the design review's findings in `doc/design_review.rst`.
 
 ## Set-up and use
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command, which is installed on the project's machines and is not in any registry. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need ngspice 45, Magic, Netgen, KLayout with its Python module, the SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off command, which is installed on the project's machines and is not in any registry. Only a last line of `SIGNOFF PASS` from `signoff run` counts as signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+
+Two commands set up a checkout:
+
+```
+make setup
+make layout
+```
+
+`make run` simulates the whole regulator at the typical corner and prints its figures, and `make test` runs the project's own tests.
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, then simulates the whole regulator at the typical corner and prints its figures |
-| `make test` | Installs the Python packages, then runs the project's own tests |
-| `make signoff` | Runs `signoff run signoff/krest_idle.toml`, every row at every corner (about 5 minutes on 8 cores) |
+| `make setup` | Installs the Python packages of `requirements.txt` |
+| `make layout` | Draws the amplifier, buffer and bias into `build/gds` from their scripts in `layout/` |
+| `make run` | The main job: regulation, ground current, start-up, load step, stability and the model at the typical corner |
+| `make test` | The project's own tests, of the phase-margin measurement, the model and the datasheet scripts |
+| `make signoff` | `signoff run` on every configuration in `signoff/`, every row at every corner |
+| `make datasheet` | The datasheet's curves, simulated into `build/datasheet` and plotted into `doc/` |
+| `make rows` | The datasheet's table of every row at every corner, from the last `make signoff` or `.ci/run` |
+| `make pictures` | The layout pictures in `doc/` |
 | `make ramp-10ms` | The start-up bench with a 10 ms supply ramp at the three corners |
+| `make crossings` | Regulation and stability where the specification's ranges cross |
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-`.ci/run` installs what it uses, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time, about 18 minutes on 8 cores.
 
 ## Blocks
 
-| Subcircuit | Ports | Function |
-|---|---|---|
-| krest_idle | vin vout vref gnd | The regulator. krest_idle_core exposes the two loop-break points for the stability bench |
-| krest_bias | vin gnd vcasn amp_source amp_sink buffer_source | Beta multiplier on res_xhigh_po with start-up, 42 nA core at the typical corner |
-| krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes, uncascoded PMOS mirror, Cc |
-| krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus 0.7 times the sense current |
-| krest_pass | vin gate vout sense_buffer sense_amp | 6 mm pfet_g5v0d10v5 pass and two 6 um sense devices |
-| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 1 pF feedforward MIM |
+| Subcircuit | Ports | Function | View in the whole circuit |
+|---|---|---|---|
+| krest_idle | vin vout vref gnd | The regulator. krest_idle_core exposes the two loop-break points for the stability bench | |
+| krest_bias | vin gnd vcasn amp_source amp_sink buffer_source | Beta multiplier on res_xhigh_po with start-up, 42 nA core at the typical corner | extracted |
+| krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes, uncascoded PMOS mirror, Cc, load-tracking damping Cd, slew boosts, current limit and supply hold-off | extracted |
+| krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus a share of the sense current | extracted |
+| krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices | schematic |
+| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | schematic |
 
-Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches and the project's own rows. The design review's findings are in `doc/design_review.rst`, the failures met during design in `doc/design_notes.rst`.
+Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`) with DRC, LVS and one row on that block alone.
 
-No block is drawn yet, and the Python model is not built. Both are listed in `signoff/pending`, together with every row that is not met.
+| Layout | Picture |
+|---|---|
+| krest_amp | `doc/layout_krest_amp.png` |
+| krest_buffer | `doc/layout_krest_buffer.png` |
+| krest_bias | `doc/layout_krest_bias.png` |
