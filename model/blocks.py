@@ -10,6 +10,7 @@ DRIVE_SPAN = 2.8
 DRIVE_TOP = 0.2
 DRIVE_STEP = 4e-3
 VALID_FEEDBACK = 0.1
+TRANSIENT_LOAD = 1e-2
 
 
 def supplies(vdd):
@@ -39,7 +40,7 @@ def drive(env, vins):
     curves = {}
     for index, vin in enumerate(vins):
         data = spice.table(os.path.join(env["folder"], f"drive_{index}.dat"), 3)
-        # currents into the held sources are negative where they deliver
+        # the held sources absorb the pass and sense currents, so both read positive
         curves[vin] = {"drive": data[:, 0], "pass": data[:, 1], "sense": data[:, 2]}
     return curves
 
@@ -66,11 +67,12 @@ def amplifier(env, points):
 def whole(env, vin):
     """Output of the whole regulator at each load, from operating points"""
     lines = []
+    # From 10 mA up the operating point comes from a transient from the full
+    # supply, because gmin stepping there overflows res_xhigh_po; below, the
+    # nodesets and the ordinary op serve. The loads rise, so optran is set once.
+    first_transient = next(index for index, load in enumerate(LOADS) if load >= TRANSIENT_LOAD)
     for index, load in enumerate(LOADS):
-        if load >= 1e-2 and not any(previous >= 1e-2 for previous in LOADS[:index]):
-            # From 10 mA up the operating point comes from a transient from
-            # the full supply, because gmin stepping there overflows
-            # res_xhigh_po; below, the nodesets and the ordinary op serve.
+        if index == first_transient:
             lines.append("optran 0 0 0 1u 2m 0")
         lines += [
             f"alter iload dc = {load:.6e}",
@@ -86,9 +88,10 @@ def whole(env, vin):
             "  quit 1",
             "end",
             f"let vout_{index} = v(vout)",
+            f"let fb_{index} = v(xdut.xcore.fb)",
             f"let gate_{index} = v(xdut.gate)",
             f"let supply_ua_{index} = -i(vsupply) * 1e6",
-            f"print vout_{index} gate_{index} supply_ua_{index}",
+            f"print vout_{index} fb_{index} gate_{index} supply_ua_{index}",
         ]
     fields = {"header": env["header"], "netlist": env["netlist"], "root": spice.ROOT, "vin": vin, "points": "\n".join(lines)}
     name = f"whole_{vin:.2f}".replace(".", "v")
