@@ -1,0 +1,42 @@
+* Line step 3.0 V to 5.0 V and back
+.include cells/krest_idle.spice
+.param iload=0 esr=0.01
+
+* supply from 0 V to 3.0 V, up to 5.0 V at 1.2 ms and back at 2.4 ms,
+* 1 us edges, whatever the corner's vdd
+vsupply vin_source 0 pwl(0 0 100u 3.0 1.2m 3.0 1.201m 5.0 2.4m 5.0 2.401m 3.0)
+rsupply vin_source vin 0.1
+vreference vref_source 0 1.2
+rreference vref_source vref 10k
+xdut vin vout vref 0 krest_idle
+* load applied once the output has started, so that it cannot pull vout below ground
+iload vout 0 pwl(0 0 0.6m 0 0.7m {iload})
+cload vout esr_node 1u
+resr esr_node 0 {esr}
+
+.save v(vout)
+
+.control
+set num_threads=1
+
+* start-up, then both edges
+tran 20n 2.9m uic
+
+* peak after the rising edge, and what is left 1 ms later
+meas tran before_rise find v(vout) at=1.2m
+meas tran highest max v(vout) from=1.2m to=2.4m
+meas tran after_rise find v(vout) at=2.2m
+let line_rise_mv = (highest - before_rise) * 1000
+let line_left_mv = abs(after_rise - before_rise) * 1000
+
+* dip after the falling edge
+meas tran before_fall find v(vout) at=2.4m
+meas tran lowest min v(vout) from=2.4m to=2.9m
+let line_dip_mv = (before_fall - lowest) * 1000
+
+print before_rise after_rise before_fall
+echo "line_rise_mv = $&line_rise_mv"
+echo "line_left_mv = $&line_left_mv"
+echo "line_dip_mv = $&line_dip_mv"
+.endc
+.end
