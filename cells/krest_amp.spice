@@ -42,23 +42,25 @@ xm2b out_mid mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 
 xcc fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * damping: Cd from amp_out to a follower whose conductance tracks the load,
-* about 0.05 mS per ampere, so that amp_out's impedance above the Cd corner
+* about 0.15 mS per ampere, so that amp_out's impedance above the Cd corner
 * falls with the load and the local loop through Cc stays damped
 * The follower copies the tail bias line, a quiet node that moves with vin
 * as amp_out does, so that line steps leave Cd's voltage alone.
 * sense_amp receiver, 50 uA at full load
 xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
-* follower tail, sense_amp / 300, clamped at one bias unit so that a
-* short or start-up cannot make the damping outweigh amp_out's drive
-xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=7.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* follower tail, sense_amp / 100, clamped at one bias unit so that a
+* short or start-up cannot make the damping outweigh amp_out's drive;
+* below about 4 mA of load the ratio sets the light-load margin
+xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=7.5 ad=0.435 as=0.435 pd=4.58 ps=4.58
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut
 xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdb damp damp damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdpd damp_diode damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpo damp damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cd, 50 x 50 um MIM near 5 pF, top plate on amp_out
-xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Cd, 44.7 x 44.7 um MIM near 4 pF, top plate on amp_out; 5 pF held
+* the amplifier's pole at 10 mA low enough to cost the 1 kHz rejection
+xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * pull-up boost: fires when the output-side cascode carries less than
 * 1/3 of its current in regulation, as when Cc pushes fold_out up

@@ -304,7 +304,7 @@ bands = [
     # xsense in its four fingers; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
         (2.0, 1, [(10.0, "sense_amp", "gnd", "sense_amp")] * 4),
-        (7.5, 1, [(0.5, "sense_amp", "damp_clamp", "gnd")]),
+        (7.5, 1, [(1.5, "sense_amp", "damp_clamp", "gnd")]),
         (2.0, -1, [(1.0, "gnd", "gnd", "gnd"), (4.0, "amp_sink", "damp_diode", "damp_tail"),
                    (4.0, "damp", "damp", "damp_tail"), (4.0, "damp", "damp", "damp_tail"),
                    (4.0, "amp_sink", "damp_diode", "damp_tail"), (1.0, "gnd", "gnd", "gnd")])])]),
@@ -472,11 +472,12 @@ print("krest_amp: capacitors")
 # Cd beside amp_out, Cc below it beside the folding nodes
 MIM_X = WIDTH + TAP + 3.0
 amp_y = statistics.mean(ends["amp_out"])
+CD_SIDE, CC_SIDE = 44.7, 70.0
 cd_y = amp_y - 4.0
-cc_y = cd_y - 2.0 - 70.0
-mim(MIM_X, cd_y, 50.0)
-mim(MIM_X, cc_y, 70.0)
-plates = {"cc": (cc_y, 70.0), "cd": (cd_y, 50.0)}
+cc_y = cd_y - 2.0 - CC_SIDE
+mim(MIM_X, cd_y, CD_SIDE)
+mim(MIM_X, cc_y, CC_SIDE)
+plates = {"cc": (cc_y, CC_SIDE), "cd": (cd_y, CD_SIDE)}
 used = []
 for net, (cap, plate) in STRAPS.items():
     low, side = plates[cap]
