@@ -111,4 +111,22 @@ xhu2 hu1 amp_sink hu2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.1
 xhu3 hu2 amp_sink hu3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xhu4 hu3 amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xho vin hold_gate amp_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* overshoot guard
+* Read amp_out against vin, not the replica ratio, because the replicas
+* spread 23 % at 3 sigma (about 55 mV at vout) and the mirror already
+* compares both branches at full gain. amp_out comes within 0.5 V of vin only
+* once the diode side outweighs the output side with the pass off, while
+* regulation at no load holds it 0.58 V (fast) to 1.3 V (slow) below vin.
+* level detector, trips about 0.46 V (fast) to 0.75 V (slow) below vin
+* Keep it short-channel, since a long PMOS here needs 0.9 V to carry nanoamperes.
+xguard_detect guard_sense amp_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its load, a quarter of copy_diode, 3.8 nA
+xguard_sink_a guard_sense copy_diode guard_sink_mid gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xguard_sink_b guard_sink_mid copy_diode gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 4.4 uA source, idle until the switch closes
+xguard_source guard_limit amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xguard_switch guard_gate guard_sense guard_limit vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror 1 to 300, 1.3 to 2.0 mA from vout
+xguard_diode guard_gate guard_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xguard vout guard_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.7 nf=15 ad=43.5 as=43.5 pd=158.7 ps=158.7
 .ends krest_amp

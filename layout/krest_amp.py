@@ -267,7 +267,8 @@ bands = [
                    (0.5, "sense_amp", "ln3", "ln2"), (0.5, "sense_amp", "ln3", "ln4"),
                    (0.5, "sense_amp", "ln5", "ln4"), (0.5, "sense_amp", "ln5", "gnd"), GND_DUMMY]),
         (20.0, 1, [(1.0, "gnd", "gnd", "gnd"), (1.0, "copy_diode", "gnd", "copy_diode"),
-                   (1.0, "copy_diode", "gnd", "boost_down"), (1.0, "gnd", "gnd", "gnd")])])]),
+                   (1.0, "copy_diode", "gnd", "boost_down"), (0.5, "copy_diode", "guard_sink_mid", "guard_sense"),
+                   (0.5, "copy_diode", "guard_sink_mid", "gnd"), (1.0, "gnd", "gnd", "gnd")])])]),
     # pull-down boost references, replicas, pull-down boost, cascodes as ABBA halves and the hold-off
     # switch, with the amp_out drains together at the right beside Cd
     # xdrr xdr; xr1 xr2; xhq, xdd xds; xc1 and xc2 in two fingers each; xho
@@ -300,6 +301,12 @@ bands = [
         (5.0, -1, [(12.0, "amp_sink", "up_limit", "vin"), (12.0, "amp_sink", "up_limit", "vin")]),
         (4.0, 1, [VIN_DUMMY, (2.0, "damp_diode", "vin", "damp_diode"), (2.0, "damp_diode", "vin", "damp"),
                   VIN_DUMMY])])]),
+    # guard source in three fingers, guard switch and level detector
+    # xguard_source; xguard_switch; xguard_detect
+    Band(P, [("vin", [
+        (2.5, -1, [(10.0, "amp_sink", "guard_limit", "vin")] * 3),
+        (1.5, -1, [(2.0, "guard_sense", "guard_gate", "guard_limit")]),
+        (0.55, -1, [(4.0, "amp_out", "guard_sense", "vin")])])]),
     # sense receiver, follower tail and the damping pair as ABBA halves
     # xsense in its four fingers; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
@@ -308,6 +315,10 @@ bands = [
         (2.0, -1, [(1.0, "gnd", "gnd", "gnd"), (4.0, "amp_sink", "damp_diode", "damp_tail"),
                    (4.0, "damp", "damp", "damp_tail"), (4.0, "damp", "damp", "damp_tail"),
                    (4.0, "amp_sink", "damp_diode", "damp_tail"), (1.0, "gnd", "gnd", "gnd")])])]),
+    # guard diode and the guard in 15 fingers of 10 um over two bands, drains on vout
+    # xguard_diode, xguard
+    Band(N, [("gnd", [(0.7, 1, [(0.5, "guard_gate", "guard_gate", "gnd")] + [(10.0, "guard_gate", "gnd", "vout")] * 7)])]),
+    Band(N, [("gnd", [(0.7, 1, [(10.0, "guard_gate", "gnd", "vout")] * 8)])]),
 ]
 WIDTH = max(band.right for band in bands[2:])
 print("krest_amp: natural widths", [round(band.right, 1) for band in bands])
@@ -315,7 +326,7 @@ for band in bands[1:]:
     band.width = WIDTH if band is not bands[1] else bands[0].frames[0][2]
 
 PORTS = {"vref": -1, "fb": -1, "amp_source": -1, "vcasn": -1, "amp_sink": 1, "sense_amp": 1, "amp_out": 0}
-STRAPS = {"fold_out": ("cc", "top"), "amp_out": ("cd", "top"), "damp": ("cd", "bottom")}
+STRAPS = {"fold_out": ("cc", "top"), "amp_out": ("cd", "top"), "damp": ("cd", "bottom"), "vout": ("cc", "bottom")}
 NEAR_ROW = ["amp_out", "fold_out", "fold_diode", "mirror"]
 
 print("krest_amp: choosing tracks")
