@@ -22,19 +22,27 @@ set num_threads=1
 * start-up, then both edges
 tran 20n 2.9m uic
 
-* peak after the rising edge, and what is left 1 ms later
+* peak above and dip below the level before each edge
 meas tran before_rise find v(vout) at=1.2m
-meas tran highest max v(vout) from=1.2m to=2.4m
+meas tran rise_peak max v(vout) from=1.2m to=2.4m
+meas tran rise_low min v(vout) from=1.2m to=2.4m
+meas tran before_fall find v(vout) at=2.4m
+meas tran fall_peak max v(vout) from=2.4m to=2.9m
+meas tran fall_low min v(vout) from=2.4m to=2.9m
+let line_rise_mv = (rise_peak - before_rise) * 1000
+if (fall_peak - before_fall) * 1000 > line_rise_mv
+  let line_rise_mv = (fall_peak - before_fall) * 1000
+end
+let line_dip_mv = (before_fall - fall_low) * 1000
+if (before_rise - rise_low) * 1000 > line_dip_mv
+  let line_dip_mv = (before_rise - rise_low) * 1000
+end
+
+* what is left 1 ms after the rising edge
 meas tran after_rise find v(vout) at=2.2m
-let line_rise_mv = (highest - before_rise) * 1000
 let line_left_mv = abs(after_rise - before_rise) * 1000
 
-* dip after the falling edge
-meas tran before_fall find v(vout) at=2.4m
-meas tran lowest min v(vout) from=2.4m to=2.9m
-let line_dip_mv = (before_fall - lowest) * 1000
-
-print before_rise after_rise before_fall
+print before_rise rise_peak rise_low after_rise before_fall fall_peak fall_low
 echo "line_rise_mv = $&line_rise_mv"
 echo "line_left_mv = $&line_left_mv"
 echo "line_dip_mv = $&line_dip_mv"

@@ -22,12 +22,13 @@ xs2b fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 
 xs2c fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xs2d fold_out amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
-* cascodes, 9/10 of each folding node's current, 8/4 for matching
-xc1 mirror vcasn fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc2 amp_out vcasn fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascodes, 9/10 of each folding node's current, 8/4 for matching,
+* gates on the filtered bias line (supply edges below)
+xc1 mirror edge_cascode_gate fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2 amp_out edge_cascode_gate fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica cascodes, 1/10 of each folding node's current
-xr1 replica_diode vcasn fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2 replica_out vcasn fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 replica_diode edge_cascode_gate fold_diode gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 replica_out edge_cascode_gate fold_out gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr1 replica_diode replica_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpr2 replica_out replica_out vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,4 +130,46 @@ xguard_switch guard_gate guard_sense guard_limit vin sky130_fd_pr__pfet_g5v0d10v
 * mirror 1 to 300, 1.3 to 2.0 mA from vout
 xguard_diode guard_gate guard_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.7 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xguard vout guard_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.7 nf=15 ad=43.5 as=43.5 pd=158.7 ps=158.7
+
+* supply edges
+* A 2 V/us supply edge moves vcasn by up to 130 mV, and the output
+* cascode then drives fold_out against Cc and pulls amp_out with it.
+* The cascode gates therefore see vcasn through a low-pass near 8 us.
+* pseudo-resistor near 3 MOhm, gate on gnd, own well on vcasn
+xedge_filter edge_cascode_gate gnd vcasn vcasn sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 3 pF of gate, inverted at the 1.35 V bias line, three strips
+xedge_filter_cap_a gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
+xedge_filter_cap_b gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
+xedge_filter_cap_c gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
+
+* edge detector: 0.25 pF from vin into a node held between two diodes
+* at 2.5 nA, so that a rising edge adds to the lower diode's current and
+* a falling edge to the upper one's; the clamp keeps the node above ground
+* 85 um2 gate near 0.25 pF, inverted at every supply
+xedge_cap vin edge_detect vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* clamp bias: replica of the detector stack at 10 nA, 4 x its width
+xedge_bias_a edge_bias_mid amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xedge_bias_b edge_clamp_bias amp_sink edge_bias_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xedge_replica_top edge_clamp_bias edge_clamp_bias edge_replica gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xedge_replica edge_replica edge_replica gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* detector stack, 2.5 nA at rest
+xedge_fall_diode edge_fall_diode edge_fall_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_clamp edge_fall_diode edge_clamp_bias edge_detect gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_detect edge_detect edge_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rising edge: copy less one bias unit, 1:1 into amp_out
+* The cancel outweighs the 2.5 nA copy, so at rest the mirror is off,
+* and it sets the threshold near 0.15 V/us, above the start-up ramp.
+xedge_rise_copy edge_rise_mirror edge_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_rise_cancel edge_rise_mirror amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_rise_diode edge_rise_mirror edge_rise_mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_rise_out amp_out edge_rise_mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* falling edge: copy less one bias unit, 1:4 out of amp_out
+* The gain is a quarter, because a falling amp_out that outruns the supply
+* takes the gate below its level and turns the pass fully on.
+xedge_fall_copy edge_fall_mirror edge_fall_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedge_fall_cancel edge_fall_mirror amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xedge_fall_sink edge_fall_mirror edge_fall_mirror gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xedge_fall_out amp_out edge_fall_mirror gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends krest_amp

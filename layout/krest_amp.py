@@ -253,6 +253,8 @@ bands = [
     Band(P, [("tail", [(8.0, -1, [TAIL_DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, TAIL_DUMMY])]),
              ("hold_source", [(8.0, -1, [(1.0, "vref", "hold_source", "hold_sense")])])]),
     Band(P, [("tail", [(8.0, -1, [TAIL_DUMMY, PAIR_B, PAIR_A, PAIR_A, PAIR_B, TAIL_DUMMY])])]),
+    # the cascode gate filter xedge_filter, in a well of its own on vcasn between the pair and the sinks
+    Band(P, [("vcasn", [(20.0, -1, [(0.5, "gnd", "vcasn", "edge_cascode_gate")])])]),
     # sinks interdigitated about their diode, with the boost and hold-off stacks on one gate bar
     # xbr1 to xbr4, xs1a xs2a xs1b xs2b xsd xs2c xs1c xs2d xs1d, xhn3 to xhn1, xdc; xln1 to xln6; xdn1 xdn2
     Band(N, [("gnd", [
@@ -262,25 +264,26 @@ bands = [
                    SINK_2, SINK_1, SINK_2, SINK_1,
                    (0.5, "amp_source", "gnd", "hn2"), (0.5, "amp_source", "hn1", "hn2"),
                    (0.5, "amp_source", "hn1", "hold_sense"), (0.5, "amp_source", "damp_clamp", "damp_tail"),
-                   GND_DUMMY]),
+                   (0.5, "amp_source", "gnd", "edge_fall_mirror"), GND_DUMMY]),
         (20.0, 1, [GND_DUMMY, (0.5, "sense_amp", "ln1", "limit_gate"), (0.5, "sense_amp", "ln1", "ln2"),
                    (0.5, "sense_amp", "ln3", "ln2"), (0.5, "sense_amp", "ln3", "ln4"),
                    (0.5, "sense_amp", "ln5", "ln4"), (0.5, "sense_amp", "ln5", "gnd"), GND_DUMMY]),
         (20.0, 1, [(1.0, "gnd", "gnd", "gnd"), (1.0, "copy_diode", "gnd", "copy_diode"),
                    (1.0, "copy_diode", "gnd", "boost_down"), (0.5, "copy_diode", "guard_sink_mid", "guard_sense"),
-                   (0.5, "copy_diode", "guard_sink_mid", "gnd"), (1.0, "gnd", "gnd", "gnd")])])]),
+                   (0.5, "copy_diode", "guard_sink_mid", "gnd"), (1.0, "gnd", "gnd", "gnd")]),
+        (1.5, 1, [(8.0, "edge_fall_mirror", "gnd", "edge_fall_mirror"), (2.0, "edge_fall_mirror", "gnd", "amp_out")])])]),
     # pull-down boost references, replicas, pull-down boost, cascodes as ABBA halves and the hold-off
     # switch, with the amp_out drains together at the right beside Cd
     # xdrr xdr; xr1 xr2; xhq, xdd xds; xc1 and xc2 in two fingers each; xho
     Band(N, [("gnd", [
         (1.0, -1, [(0.5, "down_reference", "down_reference", "gnd"), (5.0, "down_return", "down_return", "gnd")]),
-        (9.0, -1, [(1.0, "gnd", "gnd", "gnd"), (2.0, "vcasn", "fold_diode", "replica_diode"),
-                   (2.0, "vcasn", "fold_out", "replica_out"), (1.0, "gnd", "gnd", "gnd")]),
+        (9.0, -1, [(1.0, "gnd", "gnd", "gnd"), (2.0, "edge_cascode_gate", "fold_diode", "replica_diode"),
+                   (2.0, "edge_cascode_gate", "fold_out", "replica_out"), (1.0, "gnd", "gnd", "gnd")]),
         (4.0, 1, [(0.5, "hold_sense", "gnd", "hold_gate"), (1.0, "boost_down", "down_reference", "boost_down"),
                   (10.0, "boost_down", "down_return", "amp_out")]),
-        (4.0, -1, [(2.0, "gnd", "gnd", "gnd"), (4.0, "vcasn", "fold_diode", "mirror"),
-                   (4.0, "vcasn", "fold_out", "amp_out"), (4.0, "vcasn", "fold_out", "amp_out"),
-                   (4.0, "vcasn", "fold_diode", "mirror"), (2.0, "gnd", "gnd", "gnd")]),
+        (4.0, -1, [(2.0, "gnd", "gnd", "gnd"), (4.0, "edge_cascode_gate", "fold_diode", "mirror"),
+                   (4.0, "edge_cascode_gate", "fold_out", "amp_out"), (4.0, "edge_cascode_gate", "fold_out", "amp_out"),
+                   (4.0, "edge_cascode_gate", "fold_diode", "mirror"), (2.0, "gnd", "gnd", "gnd")]),
         (1.0, 1, [(1.0, "hold_gate", "vin", "amp_out")])])]),
     # tail and hold-off bias, replica loads, mirror load as ABBA and the pull-up boost outputs
     # xhu1 to xhu4, xhs, xtd, xtail, xlp; xpr1 xdc1, xpr2 xdc2 xbc; xm1a xm2a xm2b xm1b; xbs, xls
@@ -288,7 +291,9 @@ bands = [
         (20.0, -1, [(0.5, "amp_sink", "hold_gate", "hu1"), (0.5, "amp_sink", "hu2", "hu1"),
                     (0.5, "amp_sink", "hu2", "hu3"), (0.5, "amp_sink", "vin", "hu3"),
                     (1.0, "amp_sink", "hold_source", "vin"), (2.0, "amp_sink", "amp_sink", "vin"),
-                    (5.0, "amp_sink", "tail", "vin"), (2.0, "amp_sink", "limit_gate", "vin")]),
+                    (5.0, "amp_sink", "tail", "vin"), (2.0, "amp_sink", "limit_gate", "vin"),
+                    (0.5, "amp_sink", "vin", "edge_bias_mid"), (0.5, "amp_sink", "edge_clamp_bias", "edge_bias_mid"),
+                    (2.0, "amp_sink", "edge_rise_mirror", "vin")]),
         (20.0, -1, [VIN_DUMMY, (2.0, "replica_diode", "replica_diode", "vin"),
                     (2.0, "replica_diode", "copy_diode", "vin"), (2.0, "replica_out", "replica_out", "vin"),
                     (1.6, "replica_out", "boost_down", "vin"), (5.0, "replica_out", "boost_up", "vin"), VIN_DUMMY]),
@@ -307,6 +312,12 @@ bands = [
         (2.5, -1, [(10.0, "amp_sink", "guard_limit", "vin")] * 3),
         (1.5, -1, [(2.0, "guard_sense", "guard_gate", "guard_limit")]),
         (0.55, -1, [(4.0, "amp_out", "guard_sense", "vin")])])]),
+    # supply-edge detector capacitor, falling and rising mirrors
+    # xedge_cap; xedge_fall_diode xedge_fall_copy; xedge_rise_diode xedge_rise_out
+    Band(P, [("vin", [
+        (17.0, -1, [(5.0, "edge_detect", "vin", "vin")]),
+        (3.0, -1, [(2.0, "edge_fall_diode", "vin", "edge_fall_diode"), (2.0, "edge_fall_diode", "vin", "edge_fall_mirror")]),
+        (1.5, -1, [(2.0, "edge_rise_mirror", "vin", "edge_rise_mirror"), (2.0, "edge_rise_mirror", "vin", "amp_out")])])]),
     # sense receiver, follower tail and the damping pair as ABBA halves
     # xsense in its four fingers; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
@@ -319,6 +330,15 @@ bands = [
     # xguard_diode, xguard
     Band(N, [("gnd", [(0.7, 1, [(0.5, "guard_gate", "guard_gate", "gnd")] + [(10.0, "guard_gate", "gnd", "vout")] * 7)])]),
     Band(N, [("gnd", [(0.7, 1, [(10.0, "guard_gate", "gnd", "vout")] * 8)])]),
+    # edge detector alone in its band, so that its node stays inside the band's ring of p-tap
+    # xedge_replica_top xedge_clamp xedge_replica xedge_detect xedge_rise_copy
+    Band(N, [("gnd", [(3.0, 1, [(8.0, "edge_clamp_bias", "edge_replica", "edge_clamp_bias"),
+                                (2.0, "edge_clamp_bias", "edge_detect", "edge_fall_diode"),
+                                (8.0, "edge_replica", "gnd", "edge_replica"), (2.0, "edge_detect", "gnd", "edge_detect"),
+                                (2.0, "edge_detect", "gnd", "edge_rise_mirror")])])]),
+    # cascode gate filter capacitor, three gates on gnd
+    # xedge_filter_cap_a to _c
+    Band(N, [("gnd", [(19.5, 1, [(17.5, "edge_cascode_gate", "gnd", "gnd")] * 3)])]),
 ]
 WIDTH = max(band.right for band in bands[2:])
 print("krest_amp: natural widths", [round(band.right, 1) for band in bands])
@@ -355,6 +375,8 @@ trunk_nets = {net for net, where in seen.items()
               if len(where) > 1 or net in PORTS or net in STRAPS or net in frame_regions}
 # a frame net in frames apart, such as gnd below and above the n-wells, is joined in metal
 trunk_nets |= {net for net, regions in frame_regions.items() if max(regions) - min(regions) + 1 > len(regions)}
+# a port that only frames a well, as vcasn frames the filter's, still runs to the edge
+trunk_nets |= {net for net in PORTS if net in frame_regions}
 tracks = {}          # (band, side): [net, ...] from the row outwards
 for key, nets in channels.items():
     chosen = [net for net, count in nets.items() if count > 1 or net in trunk_nets]
@@ -430,7 +452,9 @@ print("krest_amp: trunks")
 top_edge = bands[-1].top + TAP + 1.0
 bottom_edge = -1.0
 trunk_x = {}
-order = sorted(trunk_nets, key=lambda net: (NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW), net))
+# frame nets first, since each must land inside its own narrow frames
+order = sorted(trunk_nets, key=lambda net: (net not in frame_regions,
+                                            NEAR_ROW.index(net) if net in NEAR_ROW else len(NEAR_ROW), net))
 for net in order:
     xs = [x for (number, side, name), values in spans.items() if name == net for x in values]
     limits = [(left + 0.5, right - 0.5) for number in frame_regions.get(net, [])
@@ -516,7 +540,7 @@ for net, edge in PORTS.items():
 for net in ("fold_out", "damp"):
     label("met2", net, trunk_x[net], statistics.mean(ends[net]))
 gnd_bar = next(bar for bar in bars if bar[0] == "gnd" and bar[5] < 0)
-vin_bar = next(bar for bar in bars if bar[0] == "vin" and bar[5] > 0 and bar[4] == 5)
+vin_bar = next(bar for bar in bars if bar[0] == "vin" and bar[5] > 0)
 label("met1", "gnd", (gnd_bar[1] + gnd_bar[2]) / 2, gnd_bar[3])
 label("met1", "vin", (vin_bar[1] + vin_bar[2]) / 2, vin_bar[3])
 label("met3", "vout", MIM_X + 1.0, cc_y - 0.1)
