@@ -52,7 +52,7 @@ xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad
 * follower tail, sense_amp / 100, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
 * below about 4 mA of load the ratio sets the light-load margin
-xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=7.5 ad=0.435 as=0.435 pd=4.58 ps=4.58
+xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut
 xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -62,6 +62,39 @@ xdpo damp damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.5
 * Cd, 44.7 x 44.7 um MIM near 4 pF, top plate on amp_out; 5 pF held
 * the amplifier's pole at 10 mA low enough to cost the 1 kHz rejection
 xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+
+* restoring drive: once damp falls well below the follower's target, push
+* about 1 uA into damp and pull 0.83 of it from amp_out, so that Cd
+* recharges in a few microseconds without loading amp_out, and the 0.17 uA
+* left over damps the swing of amp_out below its level; all of it scales
+* with sense_amp, so it is off at no load and at rest
+* The comparator has its own pair at sense_amp / 50, because the follower's
+* 40 nA nodes start from their no-load levels and wake too late for the
+* first swing. It trips once the target side carries 0.8 of the tail,
+* some 20 to 40 mV below the target in the step; at rest it carries half.
+* pair, small on damp to keep its load off the node
+xrestore_pair_target restore_diode amp_sink restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrestore_pair_damp vin damp restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail about sense_amp / 50, threshold 0.8 of it
+xrestore_tail restore_source sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrestore_threshold restore_detect sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.75 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* target-side load and its copy, 24 um2 each to hold the ratio
+xrestore_diode restore_diode restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrestore_copy restore_detect restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold-down, one bias unit, so that the comparator stays off below about
+* 10 mA; without it restore_detect floats up at no load, the switch closes and
+* the sense-scaled pull feeds the gate back into amp_out
+xrestore_hold restore_detect amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* switch, off with restore_detect near ground
+xrestore_switch restore_common restore_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* push and pull sinks, about sense_amp / 50 and 0.83 of it, 6 um long to match
+xrestore_push_sink restore_mirror sense_amp restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrestore_pull_sink amp_out sense_amp restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* push mirror into damp, 1 to 1
+* Keep the mirror small: a slow push lets the pull lead, and the pull, being
+* sense_amp-scaled, then drags amp_out down and the sense current up.
+xrestore_mirror restore_mirror restore_mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrestore_push damp restore_mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pull-up boost: fires when the output-side cascode carries less than
 * 1/3 of its current in regulation, as when Cc pushes fold_out up

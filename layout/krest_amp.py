@@ -264,7 +264,8 @@ bands = [
                    SINK_2, SINK_1, SINK_2, SINK_1,
                    (0.5, "amp_source", "gnd", "hn2"), (0.5, "amp_source", "hn1", "hn2"),
                    (0.5, "amp_source", "hn1", "hold_sense"), (0.5, "amp_source", "damp_clamp", "damp_tail"),
-                   (0.5, "amp_source", "gnd", "edge_fall_mirror"), GND_DUMMY]),
+                   (0.5, "amp_source", "gnd", "edge_fall_mirror"), (0.5, "amp_source", "gnd", "restore_detect"),
+                   GND_DUMMY]),
         (20.0, 1, [GND_DUMMY, (0.5, "sense_amp", "ln1", "limit_gate"), (0.5, "sense_amp", "ln1", "ln2"),
                    (0.5, "sense_amp", "ln3", "ln2"), (0.5, "sense_amp", "ln3", "ln4"),
                    (0.5, "sense_amp", "ln5", "ln4"), (0.5, "sense_amp", "ln5", "gnd"), GND_DUMMY]),
@@ -312,12 +313,15 @@ bands = [
         (2.5, -1, [(10.0, "amp_sink", "guard_limit", "vin")] * 3),
         (1.5, -1, [(2.0, "guard_sense", "guard_gate", "guard_limit")]),
         (0.55, -1, [(4.0, "amp_out", "guard_sense", "vin")])])]),
-    # supply-edge detector capacitor, falling and rising mirrors
-    # xedge_cap; xedge_fall_diode xedge_fall_copy; xedge_rise_diode xedge_rise_out
+    # supply-edge detector capacitor, falling and rising mirrors, restoring drive's loads and push mirror
+    # xedge_cap; xedge_fall_diode xedge_fall_copy; xedge_rise_diode xedge_rise_out; xrestore_diode xrestore_copy;
+    # xrestore_mirror xrestore_push
     Band(P, [("vin", [
         (17.0, -1, [(5.0, "edge_detect", "vin", "vin")]),
         (3.0, -1, [(2.0, "edge_fall_diode", "vin", "edge_fall_diode"), (2.0, "edge_fall_diode", "vin", "edge_fall_mirror")]),
-        (1.5, -1, [(2.0, "edge_rise_mirror", "vin", "edge_rise_mirror"), (2.0, "edge_rise_mirror", "vin", "amp_out")])])]),
+        (1.5, -1, [(2.0, "edge_rise_mirror", "vin", "edge_rise_mirror"), (2.0, "edge_rise_mirror", "vin", "amp_out")]),
+        (6.0, -1, [(4.0, "restore_diode", "vin", "restore_diode"), (4.0, "restore_diode", "vin", "restore_detect")]),
+        (3.0, -1, [(6.0, "restore_mirror", "vin", "restore_mirror"), (6.0, "restore_mirror", "vin", "damp")])])]),
     # sense receiver, follower tail and the damping pair as ABBA halves
     # xsense in its four fingers; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
@@ -336,6 +340,15 @@ bands = [
                                 (2.0, "edge_clamp_bias", "edge_detect", "edge_fall_diode"),
                                 (8.0, "edge_replica", "gnd", "edge_replica"), (2.0, "edge_detect", "gnd", "edge_detect"),
                                 (2.0, "edge_detect", "gnd", "edge_rise_mirror")])])]),
+    # restoring drive's pair and switch, tail and threshold, push and pull sinks
+    # xrestore_pair_target xrestore_pair_damp xrestore_switch; xrestore_tail xrestore_threshold;
+    # xrestore_push_sink xrestore_pull_sink
+    Band(N, [("gnd", [
+        (1.5, 1, [(2.0, "amp_sink", "restore_source", "restore_diode"), (2.0, "damp", "restore_source", "vin"),
+                  (2.0, "restore_detect", "gnd", "restore_common")]),
+        (3.75, 1, [(1.5, "sense_amp", "gnd", "restore_source"), (1.2, "sense_amp", "gnd", "restore_detect")]),
+        (6.0, 1, [(2.4, "sense_amp", "restore_common", "restore_mirror"),
+                  (2.0, "sense_amp", "restore_common", "amp_out")])])]),
     # cascode gate filter capacitor, three gates on gnd
     # xedge_filter_cap_a to _c
     Band(N, [("gnd", [(19.5, 1, [(17.5, "edge_cascode_gate", "gnd", "gnd")] * 3)])]),
