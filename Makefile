@@ -43,7 +43,8 @@ datasheet: setup layout
 	$(CURVES) ground_current_curve --corner tt,slow,fast --at iload=0,1e-6,1e-5,1e-4,1e-3,0.01,0.05 -j 4 --out build/datasheet/ground_current_curve
 	$(PYTHON) datasheet/plot_ground_current.py build/datasheet/ground_current_curve
 	$(CURVES) dropout_curve --corner tt,slow --at iload=0.01,0.05 --at vdd=3.6 -j 4 --out build/datasheet/dropout_curve
-	$(PYTHON) datasheet/plot_dropout.py build/datasheet/dropout_curve
+	$(CURVES) dropout_curve --corner tt,slow --at iload=0 --at rload=36 --at vdd=3.6 -j 2 --out build/datasheet/dropout_resistive
+	$(PYTHON) datasheet/plot_dropout.py build/datasheet/dropout_curve build/datasheet/dropout_resistive
 	$(CURVES) regulation_curve --corner tt,slow,fast -j 4 --out build/datasheet/regulation_curve
 	$(PYTHON) datasheet/plot_regulation.py build/datasheet/regulation_curve
 	$(CURVES) bias_temperature --corner tt --at temp=0,27,70 -j 4 --out build/datasheet/bias_temperature

@@ -1,19 +1,21 @@
 """Dropout plot"""
 
 import math
+import pathlib
 
 import matplotlib.lines
 
 from runs import (
-    ROOT, RunError, command_line, figure, in_corner_order, parameter, plot_page, read_arguments, read_wave,
-    save)
+    ROOT, RunError, command_line, figure, in_corner_order, parameter, plot_page, read_runs, read_wave, save)
 
 OUTPUT = ROOT / "doc" / "datasheet_dropout.png"
 CONFIG = "datasheet/curves.toml"
 BENCH = "dropout_curve"
 WAVE = "dropout.dat"
 COLUMNS = ["time", "v(vin)", "v(vout)"]
-LOADS = {0.05: "tab:blue", 0.01: "tab:orange"}
+LOADS = {"50 mA": "tab:blue", "10 mA": "tab:orange", "36 Ohm": "tab:green"}
+# a resistor below this is the load, above it only a bench part
+LARGEST_LOAD_OHM = 1e6
 CORNERS = {"tt": "-", "slow": "--", "fast": ":"}
 DROOP_V = 0.02
 LOWEST_SUPPLY_V = 3.0
@@ -38,12 +40,33 @@ def ramp_rate(time, supply):
     return (supply[first] - supply[last]) / (time[last] - time[first]) / 1e3
 
 
+def load_name(run):
+    """The load of a run as the plot names it: a current sink, or a resistor with no sink."""
+    current = parameter(run, "iload")
+    resistance = run["parameters"].get("rload", math.inf)
+    if resistance < LARGEST_LOAD_OHM:
+        if current != 0:
+            raise RunError(f"{run['path']}: both iload = {current:g} and rload = {resistance:g}")
+        return f"{resistance:g} Ohm"
+    return f"{current * 1e3:g} mA"
+
+
 def main(arguments):
-    runs = read_arguments(arguments, __file__, CONFIG, BENCH)
+    if not arguments:
+        raise RunError(f"usage: {pathlib.Path(__file__).name} RUN_FOLDER [RUN_FOLDER ...]")
+    runs = []
+    for folder in arguments:
+        found = read_runs(folder, CONFIG, BENCH)
+        print(f"plot_dropout: {len(found)} runs in {folder}")
+        runs += found
     page, (whole_axes, near_axes) = plot_page(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
 
     # one trace for each corner and load, named without the corner's own supply, which the ramp replaces
-    ordered = in_corner_order(sorted(runs, key=lambda run: -parameter(run, "iload")), CORNERS)
+    known = list(LOADS)
+    for run in runs:
+        if load_name(run) not in known:
+            raise RunError(f"{run['path']}: no colour for a load of {load_name(run)}")
+    ordered = in_corner_order(sorted(runs, key=lambda run: known.index(load_name(run))), CORNERS)
     for run in ordered:
         run["conditions"] = f"{run['corner']}, {run['temp']:g} C"
     starts = sorted({run["vdd"] for run in ordered})
@@ -52,10 +75,8 @@ def main(arguments):
     start = starts[0]
     rates = []
     for run in ordered:
-        load = parameter(run, "iload")
-        colour = next((colour for value, colour in LOADS.items() if math.isclose(load, value)), None)
-        if colour is None:
-            raise RunError(f"{run['path']}: no colour for iload = {load:g}")
+        load = load_name(run)
+        colour = LOADS[load]
         time, supply, output = read_wave(run, WAVE, COLUMNS)
         rates.append(ramp_rate(time, supply))
         regulated = figure(run, "vout_high")
@@ -71,7 +92,7 @@ def main(arguments):
         recomputed = (supply_at - threshold) * 1e3
         if abs(recomputed - dropout) > AGREEMENT_MV:
             raise RunError(f"{run['path']}: dropout_mv = {dropout:.1f}, but the curve gives {recomputed:.1f} mV")
-        print(f"plot_dropout: {run['conditions']}, {load * 1e3:g} mA, dropout {dropout:.0f} mV "
+        print(f"plot_dropout: {run['conditions']}, {load}, dropout {dropout:.0f} mV "
               f"at {supply_at:.3f} V (curve {recomputed:.0f} mV)")
 
         style = CORNERS[run["corner"]]
@@ -79,7 +100,7 @@ def main(arguments):
         whole_axes.plot([supply_at], [threshold], color=colour, marker="o", markersize=4)
         near_axes.plot(supply, [(value - regulated) * 1e3 for value in output], color=colour,
                        linestyle=style, linewidth=1,
-                       label=f"{run['corner']}, {load * 1e3:g} mA: {dropout:.0f} mV at {supply_at:.2f} V")
+                       label=f"{run['corner']}, {load}: {dropout:.0f} mV at {supply_at:.2f} V")
         near_axes.plot([supply_at], [-DROOP_V * 1e3], color=colour, marker="o", markersize=4)
 
     # lowest supply of the specification and the 20 mV droop

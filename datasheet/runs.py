@@ -330,7 +330,8 @@ def footer(runs, script):
     netlist = "extracted " + ", ".join(blocks) if blocks else "schematics"
     changed = uncommitted(runs[0]["source"], script)
     state = f" with the {changed} uncommitted" if changed else ""
-    made = runs[0]["source"]["command"]
+    # runs from several commands name each of them
+    made = " and ".join(dict.fromkeys(run["source"]["command"] for run in runs))
     built = f"{netlist}; commit {git('rev-parse', '--short', 'HEAD')}{state}"
     if len(made) + len(built) + 2 <= FOOTER_CHARACTERS:
         return f"{made}; {built}"

@@ -369,3 +369,200 @@ step then lifted vout 6.2 mV at no load and 163 mV at 10 mA instead of
 margin fell to 16.5 degrees at 10 uA and 36.6 degrees at no load. A
 coupling that acts only on large supply edges, through a threshold, would
 be needed. It is not built, and the item stays open.
+
+24. Light-load margin with the expected wiring of the pass and divider
+----------------------------------------------------------------------
+
+The wire loads of the top now carry the wiring expected once the pass and
+divider are drawn, 0.5 pF on the gate for a route across 8 mm of fingers
+and 0.2 pF on fb for the divider's poly and its route. With them the
+least margin at vout fell from 46.7 to 46.2 degrees, at the typical corner
+and 10 uA. Three attempts were simulated with the amplifier extracted
+(the first with its layout, the others with its extracted netlist edited
+in a scratch copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Least margin at the typical corner, 10 mOhm
+     - Result
+   * - Cff 6 pF instead of 3 pF
+     - 47.4 degrees at 10 uA, 56.4 at 30 uA (57.4 before), 69.7 at
+       100 uA (73.8 before)
+     - Not adopted. The lead moves with the zero, but the crossover moves
+       with it, and the margin above 30 uA falls
+   * - Ideal floor of 0.3, 1 and 5 nA in the damping follower's tail
+     - 0.3 nA gave 62 degrees at no load and 79 or more from 1 uA to
+       1 mA. 5 nA gave 25.6 degrees at no load and 19.1 at 1 uA
+     - Not built. A fixed damping conductance at no load pairs the
+       amplifier pole with the output pole, and a sub-nanoampere floor
+       would not hold its value over the corners
+   * - Follower tail sense_amp / 30, and sense_amp / 100, both still
+       clamped at one bias unit
+     - / 30 gave 49.5 degrees at 300 uA. / 100 gave 59.0 degrees or more
+       at all 72 points of the three corners (least at the typical corner,
+       3 uA, probe at the gate)
+     - / 100 adopted. The damping conductance is about 0.15 mS per ampere
+       up to 4 mA, where the clamp takes over as before
+
+25. Supply rejection at 1 kHz
+-----------------------------
+
+The stretch row psrr read 39.6 dB at the slow corner. At 1 kHz and 10 mA
+the rejection is the loop gain, and the amplifier's pole there sits near
+80 Hz, set by its 365 MOhm output resistance and Cd, which the damping
+follower holds to an AC ground at that frequency. Each attempt below is a
+run of the psrr bench at the slow corner with the amplifier's extracted
+netlist edited in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - psrr at the slow corner
+     - Result
+   * - Follower tail sense_amp / 100 (note 24)
+     - 39.5 dB
+     - The tail is clamped at 10 mA either way
+   * - Cd 4 pF instead of 5 pF, with the tail of note 24
+     - 40.8 dB
+     - Adopted. The margin at 50 mA and 10 mOhm moved from 64.1 to 63.4
+       degrees at the typical corner
+
+26. Overshoot guard
+-------------------
+
+The plan's guard compares the pair's two folded branches by level through
+their replicas and fires above a ratio that mismatch of the replicas
+cannot reach in regulation. An ideal 1.5 mA sink, switched when the ratio
+of replica_diode over replica_out passed 1.10, left 12.4 mV after the
+release at the typical corner and 2.1 mV after the supply step, but it sat
+at its threshold after the step and sank 0.75 mA for about 1 ms while the
+pass sourced it. With vout forced from outside the ratio rises only 0.41 %
+per mV at vout, so a ratio of 1.2 is 46 mV at vout, not the 21 mV that the
+plan estimated from a 100 nA tail (the tail carries 80 nA at the typical
+corner). Eight mismatch samples put the ratio in regulation between 0.908
+and 1.088, about 23 % at 3 sigma or 55 mV at vout. Each replica shares its
+gate and source with a cascode in weak inversion, and even replicas of
+infinite area leave the cascodes' own 4 % sigma, so no threshold within the
+27 mV that the release may leave is safe. A guard that fired in regulation
+would draw its whole current for good.
+
+The guard therefore reads amp_out against vin. At the mirror's output the
+two branches are already compared at the amplifier's full gain, with only
+the mirror's offset, and amp_out comes within 0.5 V of vin only once the
+diode side outweighs the output side with the pass off. An ideal sink
+switched there left 0.9 mV after the release and 4.1 mV after the step.
+In regulation at no load amp_out sits 1.02 V below vin at the typical
+corner, 1.33 V at the slow one and only 0.58 V at the fast one, where the
+pass must be nearly off. A long PMOS needs 0.8 to 1.0 V to carry a few
+nanoamperes and would fire in regulation at the fast corner, so the
+detector is a short 4/0.55 device against a sink of a quarter of
+copy_diode (3.8 nA). It trips about 0.46 V below vin at the fast corner.
+It then switches a 4.4 uA source into a 1 to 300 mirror whose output,
+15 fingers of 10 um at 0.7 um, draws 1.3 mA from vout at 1.85 V and
+1.34 mA at 2.0 V at the typical corner (1.34 to 2.0 mA over the corners),
+plus 4.4 uA from vin. Near its threshold it discharges in bursts of 1 to
+6 mV about 20 us apart, through Cc into amp_out, and settles within
+100 us. It adds 4.4 nA to the ground current at the typical corner
+(0.953 uA in all) and stays below 22 nA through the soft start. On the
+falling supply edge it fires for 5 to 10 us while amp_out lags vin.
+
+27. Supply edges
+----------------
+
+A supply step from 3.0 to 5.0 V in 1 us lifted vout 218 mV at no load and
+163 mV at 10 mA on the schematic amplifier, and the falling edge dipped it
+70 mV at 10 mA. In a scratch copy an ideal 0.25 pF capacitor fed a 0 V
+source whose current, less a 25 nA threshold, went into amp_out through
+two B sources, with one gain for rising and one for falling edges. At
+gains of 10 and 10 the rise at 10 mA fell to 39 mV, but the falling edge
+lifted vout 658 mV at no load, since amp_out has only about 0.12 pF to
+nodes that do not follow vin. 4.75 uA slewed it at 40 V/us to 0.14 V,
+the gate followed and the pass turned fully on. Gains of 1 and 0.5 left
+127 mV at 10 mA. Current probes then showed the main cause. A 2 V/us
+edge moves vcasn by up to 130 mV, and amp_source by 50 mV, so the output
+cascode drives fold_out against Cc. xc2's current rose from 119 nA to
+718 nA on the rising edge and fell to zero on the falling one. An ideal
+low-pass (10 MOhm, 1 pF) on the four cascode gates alone left 63 mV and
+40 mV, and with detector gains of 1 and 0.25 it left 19 mV and 35 mV
+with no overshoot after the fall.
+
+The transistor version keeps both. The cascode and replica gates see
+vcasn through a PMOS pseudo-resistor of about 2.5 MOhm in a well of its
+own and 3 pF of NMOS gate, a time constant near 8 us. A first cut with
+8 MOhm and 1 pF cost 1.2 degrees at 10 uA, because the resistance
+multiplies xc2's gate-drain capacitance into about 60 fF at amp_out. The
+detector is a 5/17 PMOS gate of about 0.25 pF from vin into a node held
+between two diodes at 2.5 nA. A rising edge adds to the lower diode's
+current, whose copy less one bias unit (so that the mirror is off at
+rest) lifts amp_out 1 to 1. A falling edge adds to the upper diode's
+current through a clamp device that keeps the node near 0.3 V, whose copy
+less one bias unit pulls amp_out down 1 to 4, since a falling amp_out
+that outruns the supply takes the gate below its level and turns the
+pass fully on. The replica that biases the clamp first drew 20 nA
+instead of 10 nA, because a single 0.5/20 PMOS carries twice its
+width's share in the kit's model, so it is two devices in series. The
+couplings add 16.9 nA to the ground current at the typical corner. With
+the amplifier extracted the line rows read 4.1 mV up and 14.9 mV down at
+no load and 21.1 mV up and 39.5 mV down at 10 mA at the typical corner.
+
+At 50 mA, outside the rows, the rising edge leaves vout 52 mV low on the
+schematic amplifier. There the buffer's 35 uA pull-up carries the gate
+up by itself, and the 1 to 1 lift pushes amp_out about 0.7 V further than
+it needs, so the pass turns off briefly. The line bench judges the peak
+above and the dip below the level before each edge, so that a coupling
+that overshoots after the falling edge, or dips after the rising one,
+is caught.
+
+28. What held fb low after the full-load step
+---------------------------------------------
+
+After the 0 to 50 mA step vout crept back for 300 us while amp_out and the
+gate stayed within 1 mV of their final levels. The device currents into
+amp_out during that tail show the cause. Cd carries the damping
+follower's whole clamped tail into amp_out, 32 nA at the typical corner
+and 26 nA at the slow one, and the amplifier must sink it. 30 us after the
+step the output cascode carried 138 nA against the mirror's 109 nA, which
+needs fb 41 mV low, while the pull-down boost took only 3 to 10 nA. The
+charge is Cd times the distance between amp_out during the soft start,
+which Cd remembers since the follower has no tail at no load, and amp_out
+at 50 mA, about 0.4 V at the typical corner and 0.5 V at the slow one, or
+1.6 to 2 pC.
+
+29. Restoring drive of the damp node
+------------------------------------
+
+The plan's drive pushes or pulls the damp node with about 1 uA once it is
+more than 100 mV from the follower's target. With ideal sources scaled by
+the load in a scratch copy at the typical corner, it removed the ring but
+raised the undershoot from 55 mV to 255 mV and the release overshoot from
+37 mV to 165 mV, and left vout 33 mV high after start-up. A drive to
+ground pulls amp_out towards the level it had at the last load, so every
+step has to pass Cd's charge through amp_out within microseconds, and
+the pull-down boost reaches only 0.1 to 0.3 uA, late. A target shifted by
+0.45 V did no better, because the memory is set during the soft start.
+A floating drive, which pulls from amp_out what it pushes into the damp
+node, recharges Cd without loading amp_out, and the settling fell to
+9 us. A grounded share of 0.1 uA on top removed the ring with the
+undershoot unchanged (0.3 uA raised it to 104 mV).
+
+In transistors the first comparator copied the follower's own branch and
+never tripped in the first swing, since at no load the follower's nodes
+sit at their zero-current levels and its 40 nA tail needs about 1.5 us to
+slew them, so the ring grew to 67 mV. The comparator now has a pair of
+its own at sense_amp / 50, which wakes within 0.1 us and trips once the
+target side carries 0.8 of its tail. A push mirror of 72 um2 lagged the
+sense-scaled pull, which then dragged amp_out to 0.42 V and raised the
+sense current, and the ring came back at 24 mV, so the push mirror is
+6/3. Without a hold-down the comparator's output floated to 1.09 V at no
+load and the no-load gain fell from 54.55 to 54.15 dB, so one bias unit
+holds it down below about 10 mA. The drive pushes about sense_amp / 50
+into the damp node and pulls 0.83 of it from amp_out. It draws no
+current worth counting at no load and about 1.5 uA at 50 mA. On the
+schematic amplifier the ring row read 0 mV and the settling 5.5 to 30 us
+over the corners and both ESR limits, while the undershoot rose by 16 mV
+at the typical corner and the margin fell about 3 degrees at 10 uA,
+probably through the 10 to 15 fF that the pair's gate and the push drain
+add to the damp node.

@@ -63,6 +63,40 @@ def test_dropout_off_by_a_factor_or_sign_fails(tmp_path, figure):
         plot_dropout.main([str(tmp_path / "run")])
 
 
+def resistive_folder(folder, dropout_mv, current=0.0):
+    for corner, title in (("slow", "* run at ss, 3.6 V, 0 C, res high, cap high"), ("tt", "* run at tt, 3.6 V, 27 C")):
+        make_run(folder, "dropout_curve", f"{corner}_iload_{current}_rload_36_vdd_3.6", title,
+                 {"iload": current, "rload": 36}, ["vout_high           =  1.800000e+00", f"dropout_mv = {dropout_mv}"],
+                 {"dropout.dat": dropout_wave(1.0)})
+
+
+def test_dropout_with_a_resistive_load(tmp_path, capsys):
+    dropout_folder(tmp_path / "sink", 1000.0)
+    resistive_folder(tmp_path / "resistor", 1000.0)
+    plot_dropout.main([str(tmp_path / "sink"), str(tmp_path / "resistor")])
+    shown = capsys.readouterr().out
+    assert "36 Ohm, dropout 1000 mV" in shown and "50 mA, dropout 1000 mV" in shown
+    assert plot_dropout.OUTPUT.is_file()
+
+
+def test_dropout_load_names():
+    sink = {"parameters": {"iload": 0.05}, "path": "sink"}
+    resistor = {"parameters": {"iload": 0.0, "rload": 36.0}, "path": "resistor"}
+    bench_part = {"parameters": {"iload": 0.01, "rload": 1e9}, "path": "bench"}
+    assert [plot_dropout.load_name(run) for run in (sink, resistor, bench_part)] == ["50 mA", "36 Ohm", "10 mA"]
+
+
+def test_dropout_sink_and_resistor_together_fail(tmp_path):
+    resistive_folder(tmp_path / "resistor", 1000.0, current=0.05)
+    with pytest.raises(RunError, match="both iload"):
+        plot_dropout.main([str(tmp_path / "resistor")])
+
+
+def test_dropout_without_a_folder_fails():
+    with pytest.raises(RunError, match="usage"):
+        plot_dropout.main([])
+
+
 def test_dropout_curve_that_never_falls_fails(tmp_path):
     dropout_folder(tmp_path / "run", 1000.0, wave=dropout_wave(0.1))
     with pytest.raises(RunError, match="never falls"):

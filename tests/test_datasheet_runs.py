@@ -219,6 +219,15 @@ def test_footer_names_command_blocks_commit_and_state(tmp_path, monkeypatch, sta
         "signoff sim datasheet/curves.toml ground_current_curve --corner tt --at iload=0,1e-5" + state)
 
 
+def test_footer_names_each_command(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "git", lambda *arguments: "abc1234" if arguments[0] == "rev-parse" else "")
+    found = read(ground_folder(tmp_path / "first", loads=(0.0,))) + read(ground_folder(tmp_path / "second",
+                                                                                      loads=(0.05,)))
+    footer = runs.footer(found, ROOT / "datasheet" / "plot_ground_current.py").replace("\n", " ")
+    assert footer.startswith("signoff sim datasheet/curves.toml ground_current_curve --corner tt --at iload=0 and "
+                             "signoff sim datasheet/curves.toml ground_current_curve --corner tt --at iload=0.05")
+
+
 def test_footer_commit_is_head(tmp_path):
     head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                           text=True, check=True).stdout.strip()

@@ -8,7 +8,7 @@
 * output capacitor's current stays near 0.2 mA.
 .include cells/krest_idle.spice
 
-.param iload=0.05
+.param iload=0.05 rload=1e9
 
 * supply, reference and load
 vsupply vin_source 0 pwl(0 0 100u {vdd} 1.5m {vdd} 9.5m 2.0)
@@ -21,6 +21,9 @@ xdut vin vout vref 0 krest_idle
 * electronic load does, so that the output does not swing below ground once
 * the regulator has dropped out.
 bload vout 0 i={iload} * min(max((time - 1m) / 0.1m, 0), 1) * min(max(v(vout) / 0.1, 0), 1)
+* A resistive load instead (iload=0, rload=36) lets the output follow the
+* supply down once the pass is fully on.
+rl vout 0 {rload}
 cload vout esr_node 1u
 resr esr_node 0 0.1
 
