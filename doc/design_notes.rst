@@ -368,7 +368,7 @@ step then lifted vout 6.2 mV at no load and 163 mV at 10 mA instead of
 241 mV. But amp_out sees the capacitor as a load to AC ground, and the
 margin fell to 16.5 degrees at 10 uA and 36.6 degrees at no load. A
 coupling that acts only on large supply edges, through a threshold, would
-be needed. It is not built, and the item stays open.
+be needed. Note 27 builds it.
 
 24. Light-load margin with the expected wiring of the pass and divider
 ----------------------------------------------------------------------
@@ -406,6 +406,11 @@ in a scratch copy).
      - / 100 adopted. The damping conductance is about 0.15 mS per ampere
        up to 4 mA, where the clamp takes over as before
 
+With the guard, the supply-edge couplings and the restoring drive of
+notes 26 to 29 drawn as well, the sign-off run reads 50.2 degrees at the
+gate probe and 51.5 degrees at vout, both at the typical corner, 3 uA and
+10 mOhm, the least of the 72 points.
+
 25. Supply rejection at 1 kHz
 -----------------------------
 
@@ -429,6 +434,9 @@ netlist edited in a scratch copy.
      - 40.8 dB
      - Adopted. The margin at 50 mA and 10 mOhm moved from 64.1 to 63.4
        degrees at the typical corner
+
+With every block of notes 26 to 29 in place the sign-off run reads
+40.6 dB at the slow corner.
 
 26. Overshoot guard
 -------------------
@@ -566,3 +574,37 @@ over the corners and both ESR limits, while the undershoot rose by 16 mV
 at the typical corner and the margin fell about 3 degrees at 10 uA,
 probably through the 10 to 15 fF that the pair's gate and the push drain
 add to the damp node.
+
+30. Output noise with the cascode gates filtered
+------------------------------------------------
+
+With the supply-edge couplings in place the noise figure at 10 mA fell
+from 190 to 108 uVrms at the typical corner, the devices' share from
+168 to 101 uVrms and the resistors' from 89 to 38 uVrms. The density is
+unchanged below 1 kHz and falls from 756 to 553 nV/rtHz at 10 kHz and
+from 543 to 215 nV/rtHz at 30 kHz. A drop like this can come from a
+fully-on NMOS with negative thermal noise (tool notes), so the parts were
+taken out one at a time on the schematic amplifier. A MIM in place of the
+filter's NMOS gate capacitors gave 107.9 uVrms, and removing the
+detector's output devices gave 108.5 uVrms. Returning the cascode gates
+to vcasn and removing the filter gave 187.6 uVrms again. Before the
+filter the four cascode gates shared vcasn, which the bias holds through
+about 1 MOhm with little capacitance, so the gate capacitances of xc1 and
+xc2 coupled amp_out and the folding nodes through it, and the loop's
+response rose between 10 and 100 kHz. 3 pF on the gates removes that
+path. The lower figure is the circuit's, not an artefact of the model.
+
+31. Start-up peak with the stronger light-load damping
+------------------------------------------------------
+
+With the follower's tail at sense_amp / 100 (note 24) the soft start ends
+with vout 9 mV above 1.8 V at no load at the typical corner, against
+2.7 mV before, and it stayed there since only the divider discharged it
+(sense_amp / 200 gave 4.7 mV and a least margin of 52.9 degrees). At the
+end of the soft start the pass carries the capacitor's 7.5 mA, so the
+follower's tail is at its clamp, and amp_out must drag Cd with it to
+turn the pass off. The overshoot guard of note 26 now brings the output
+back. In the sign-off run at no load the output peaks 9.5 mV (typical),
+6.8 mV (slow) and 12.6 mV (fast) above its value 1.4 ms after the ramp,
+which lies within 5.2 mV of 1.8 V at every corner, so the start-up
+overshoot row reads 0.70 % at most instead of 0.014 %.

@@ -7,8 +7,12 @@ simulation before it was entered. Rows R1 to R7, N1 and N2 come from the
 first review, rows C1 to C5 from the second, and rows F1 to F6 from the
 review of the second frequency plan. Rows D1 to D5 come from the
 datasheet's runs (``make datasheet``) on the circuit with the drawn blocks
-extracted. A row whose covering run is not met yet is listed in
-``signoff/pending`` with its figure.
+extracted, and rows G1 to G5 from the review of the third version of the
+plan (recovery, supply edges and the drawn remainder). A row whose
+covering run is not met yet is listed in ``signoff/pending`` with its
+figure. Figures below without another source come from the sign-off run
+of ``signoff/krest_idle.toml`` at commit 31d2620, whose circuit is the
+one of this table.
 
 .. list-table::
    :header-rows: 1
@@ -204,26 +208,25 @@ extracted. A row whose covering run is not met yet is listed in
      - Figures op_fb_v, op_gate_v and op_supply_ua of benches stability,
        noise and psrr at every point.
    * - D1
-     - A supply step from 3.0 to 5.0 V in 1 us at no load lifts vout by
-       225 mV at the typical corner, and vout stays near 2.03 V, because
+     - A supply step from 3.0 to 5.0 V in 1 us at no load lifted vout by
+       225 mV at the typical corner, and vout stayed near 2.03 V, because
        only the divider discharges the 1 uF capacitor. At 10 mA the step
-       is 241 mV and decays at the 10 mV/us that the load allows.
+       was 241 mV.
      - Serious
-     - None yet, and the cause is not isolated. The specification sets no
-       limit on a line transient, and the datasheet states the figures.
-       The item is open as line_step_recovery in ``signoff/pending``.
-     - Datasheet run line_step at no load and 10 mA.
+     - Fixed by the supply-edge couplings and the overshoot guard of G1
+       and G3 (design notes 26 and 27).
+     - Rows line_rise_mv, line_dip_mv and line_left_mv at every corner,
+       and the datasheet run line_step at no load and 10 mA.
    * - D2
-     - After a 0 to 50 mA step at 10 mOhm, vout rings near 300 kHz for
+     - After a 0 to 50 mA step at 10 mOhm, vout rang near 300 kHz for
        about 40 us, with its first peak 70 mV above the level before the
-       step, decaying by about 0.65 a cycle. The overshoot row judges the
-       50 to 0 mA step only. At 300 mOhm the peak is 7 mV. Every peak
-       stays within the 150 mV limits.
+       step. The overshoot row judges the 50 to 0 mA step only.
      - Serious
-     - None yet, and the cause is not isolated. The small-signal margin
-       at 50 mA and 10 mOhm is 55.9 degrees, which would ring less. The
-       item is open as load_step_ringing in ``signoff/pending``.
-     - Datasheet run load_step_wave at both ESRs.
+     - Fixed by the floating restoring drive of G2 (design notes 28 and
+       29). vout no longer returns above its level at the step at any
+       corner or ESR.
+     - Rows load_step_ring_mv and load_step_settle_us at both ESR limits
+       and every corner, and the datasheet run load_step_wave.
    * - D3
      - The quiescent bench averaged the supply current 2 to 3 ms after
        start-up, while the output capacitor still fed the divider, and
@@ -237,10 +240,19 @@ extracted. A row whose covering run is not met yet is listed in
        2.80 V supply and falls towards 0 V instead of following the
        supply.
      - Minor
-     - None. The supply lies below the specification's 3.0 V minimum
-       there. The datasheet states the supply at which the output falls
-       20 mV. The cause is not isolated.
-     - Datasheet run dropout_curve at the slow and typical corners.
+     - None. The bench's load is an ideal 50 mA current sink, which
+       holds its current whatever vout, so once the pass cannot carry
+       50 mA the output must collapse. The datasheet run adds a 36 Ohm
+       resistive load to tell that part apart. With it the output falls
+       20 mV below its level at 3.6 V at 2.64 V (typical) and 2.80 V
+       (slow), as with 50 mA, and then falls to about 0.3 V near 2.2 V
+       instead of following the supply, so the sink is not the whole
+       cause, and what turns the pass off there is not isolated. The
+       supply lies below the specification's 3.0 V minimum there, and
+       the datasheet states the supply at which the output falls 20 mV
+       with both loads.
+     - Datasheet run dropout_curve at the slow and typical corners, with
+       the current sinks and with 36 Ohm.
    * - D5
      - At 3 mA the stability bench's operating point prints a singular
        matrix at the divider and falls back to gmin stepping.
@@ -248,4 +260,66 @@ extracted. A row whose covering run is not met yet is listed in
      - None needed. The state that it reaches regulates, and the bench
        prints fb (1.1994 V at the typical corner) for every point.
      - Figure stability.op_fb_v at 3 mA.
-
+   * - G1
+     - After a 50 to 0 mA release or a 3.0 to 5.0 V step at no load,
+       vout sat 40 to 200 mV high with the pass off, and a guard driven
+       by the pull-up boost would see a rising output, not a high one.
+     - Serious
+     - An NMOS guard of 150 um discharges vout with 1.3 to 2 mA. The
+       plan's threshold from the replica ratio was simulated and not
+       built: a ratio of 1.2 is 46 mV at vout, not 21 mV, and the ratio
+       spreads 23 % at 3 sigma in regulation. The guard reads amp_out
+       against vin instead, where the mirror compares both branches at
+       the amplifier's full gain (design note 26). It adds 4.4 nA at no
+       load, and 1 ms after the release vout is at most 2.0 mV from its
+       earlier level.
+     - Rows release_left_mv and line_left_mv at every corner,
+       ground_current, accuracy, accuracy_high and accuracy_low with 30
+       samples, startup and short_recovery.
+   * - G2
+     - The damping follower's 40 nA clamp let Cd drop out in the full
+       swing after the 0 to 50 mA step, so vout rang, and Cd's charge
+       then held fb 37 mV low for over 100 us.
+     - Serious
+     - The currents into amp_out showed Cd carrying the follower's
+       clamped tail (design note 28). The plan's drive to ground raised
+       the undershoot to 255 mV in an ideal trial, so the drive floats
+       across Cd: it pushes about sense_amp / 50 into the damp node and
+       pulls 0.83 of it from amp_out, switched by a pair of its own
+       (design note 29). The settling is at most 34.5 us and the
+       undershoot at most 87.3 mV.
+     - Rows load_step_ring_mv and load_step_settle_us at both ESR limits,
+       undershoot, overshoot, startup and short_recovery, every corner.
+   * - G3
+     - A capacitor into an unbiased diode has a dead zone, and falling
+       edges were not handled.
+     - Serious
+     - The main cause was vcasn moving 130 mV on each edge, so the
+       cascode gates now see it through an 8 us low-pass. A detector
+       biased at 2.5 nA on a 0.25 pF gate capacitor, with its standing
+       copies cancelled, lifts amp_out 1 to 1 on rising edges and pulls
+       it down 1 to 4 on falling ones, its node clamped near 0.3 V inside
+       a ring of p-tap (design note 27).
+     - Rows line_rise_mv and line_dip_mv at no load and 10 mA, every
+       corner, and the stability rows at 72 points.
+   * - G4
+     - The least margin, 46.7 degrees at 10 uA, was smaller than drawing
+       the pass and divider will cost.
+     - Serious
+     - The top now loads the gate with 0.5 pF and fb with 0.2 pF. The
+       damping follower's tail became sense_amp / 100 (design note 24),
+       and the least margin over 72 points is 50.2 degrees at the gate
+       probe and 51.5 degrees at vout, both at the typical corner and
+       3 uA, with every new block in place.
+     - Rows phase_margin and phase_margin_gate at 72 points with the
+       loads in place. The run on the drawn pass and divider is not made
+       yet.
+   * - G5
+     - An extracted divider drawn in many segments would defeat the
+       operating-point nodesets of the light-load benches.
+     - Serious
+     - Not built yet. The divider is still a schematic, and the plan
+       draws each unit as one straight bar with its terminals labelled.
+     - Stability at 72 valued points, noise and psrr at three corners,
+       once the divider is drawn. Until then the divider is listed as
+       not drawn in ``signoff/pending``.

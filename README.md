@@ -1,6 +1,6 @@
 # Kresta-idle
 
-Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. The amplifier, buffer and bias are drawn, and every whole-circuit figure below is simulated with their extracted layouts.
+Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. An overshoot guard discharges the output while it sits above regulation, supply-edge couplings carry the pass gate with 2 V/us supply steps, and a floating restoring drive keeps the damping capacitor from holding the loop after a full-load step. The amplifier, buffer and bias are drawn, and every whole-circuit figure below is simulated with their extracted layouts.
 
 ```
  vin ──┬──────────────┬────────────────────────┬─────────────────────┐
@@ -9,8 +9,11 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
   │ beta-mul │  │ PMOS pair,   │          │ follower +│◀───────│ 8 mm, two   │
   │ +startup │─▶│ NMOS folding,│◀─────────┼───────────┼────────│ sense 1/1000│
   └──────────┘  │ Cd damping,  │ sense_amp└───────────┘sense_   └─────┬───────┘
-                │ boosts, limit│                       buffer         │ vout
-                │ hold-off     │                                      │
+                │ restore,     │                       buffer         │ vout
+                │ boosts, limit│                                      │
+                │ hold-off,    │                                      │
+                │ edge detect, │ guard: NMOS vout to gnd              │
+                │ guard        │─────────────────────────────────────▶│
                 └─┬──▲───▲─────┘                                      │
                   │  │   │ fb                                         │
              Cc ──┘  │   └─────────── divider ◀───────────────────────┼──▶ 1 uF + ESR
@@ -20,32 +23,38 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit ab9726c, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics. The worst corner is named.
+Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit CICOMMIT, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics, with the wiring expected of their drawn forms (0.5 pF on the gate, 0.2 pF on fb) as wire loads of the top. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| regulation_typical, output error | at most 3 % | 0.407 % | tt | layout and schematic | met |
-| regulation, output error | at most 3 % | 0.647 % | slow | layout and schematic | met |
-| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.91 % | slow | layout and schematic | met |
-| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.99 % and -1.49 % | slow | layout and schematic | met |
-| ground_current, no load | at most 2 uA | 0.947 uA | tt | layout and schematic | met |
-| dropout, 50 mA | at most 20 mV | 0.79 mV | slow | layout and schematic | met |
-| phase_margin, probe at vout, 24 points | at least 45 deg | 46.7 deg | tt, 10 uA, 10 mOhm | layout and schematic | met |
-| phase_margin_gate, probe at the pass gate | at least 45 deg | 51.8 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
+| regulation_typical, output error | at most 3 % | 0.230 % | tt | layout and schematic | met |
+| regulation, output error | at most 3 % | 0.254 % | fast | layout and schematic | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.75 % | slow | layout and schematic | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.86 % and -1.66 % | slow | layout and schematic | met |
+| ground_current, no load | at most 2 uA | 0.970 uA | tt | layout and schematic | met |
+| dropout, 50 mA | at most 20 mV | 0.80 mV | slow | layout and schematic | met |
+| phase_margin, probe at vout, 24 points | at least 45 deg | 51.5 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 50.2 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
 | buffer_stability, gate overshoot | at most 20 % | 1.79 % | fast, 50 mA | layout and schematic | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 80.4 mV | tt, 10 mOhm | layout and schematic | met |
-| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 53.0 mV | slow, 10 mOhm | layout and schematic | met |
-| startup_settling, 100 us ramp | at most 1000 us | 502 us | slow, 36 Ohm | layout and schematic | met |
-| startup_overshoot | at most 5 % | 0.014 % | tt, no load | layout and schematic | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 87.3 mV | slow, 300 mOhm | layout and schematic | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 59.2 mV | slow, 10 mOhm | layout and schematic | met |
+| load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout and schematic | met |
+| load_step_settle_us, into 18 mV after the step | at most 100 us | 34.5 us | slow, 300 mOhm | layout and schematic | met |
+| release_left_mv, 1 ms after the 50 to 0 mA release | at most 27 mV | 2.0 mV | slow, 10 mOhm | layout and schematic | met |
+| line_rise_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 32.2 mV | slow, 10 mA | layout and schematic | met |
+| line_dip_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 44.0 mV | slow, 10 mA | layout and schematic | met |
+| line_left_mv, 1 ms after the rising supply edge | at most 27 mV | 2.9 mV | tt, no load | layout and schematic | met |
+| startup_settling, 100 us ramp | at most 1000 us | 532 us | slow, 36 Ohm | layout and schematic | met |
+| startup_overshoot | at most 5 % | 0.70 % | fast, no load | layout and schematic | met |
 | bias_startup, core current | at least 10 nA | 33.3 nA | slow | layout | met |
-| short_recovery, after a 200 us short | at most 1000 us | 353 us | slow, 36 Ohm | layout and schematic | met |
-| model_agreement, DC output error | at most 5 mV | 0.135 mV | fast | model | met |
-| noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 194 uVrms | slow | model | met |
-| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 39.6 dB | slow | layout and schematic | missed, printed only |
+| short_recovery, after a 200 us short | at most 1000 us | 346 us | slow, 36 Ohm | layout and schematic | met |
+| model_agreement, DC output error | at most 5 mV | 0.008 mV | fast | model | met |
+| noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 109 uVrms | slow | model | met |
+| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 40.6 dB | slow | layout and schematic | met |
 
 "Layout and schematic" means the amplifier, buffer and bias extracted from their layouts and the pass device and divider from their schematics. "Layout" means the bias alone, extracted. The three drawn blocks pass DRC and LVS and their own rows (krest_amp, krest_bias and krest_buffer configurations), and the three planted faults of the whole circuit and the layout fault of the bias are caught.
 
-The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
+The overshoot guard draws 1.3 mA at the typical corner when vout is held at 1.85 V from outside, and 1.3 to 2.0 mA over the corners, with 4.4 uA more from vin. It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. It fell from 190 uVrms once the cascode gates were filtered (design note 30). The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
 
 The regulator is not signed off while `signoff/pending` lists open items, each with its reason. The failures met during design are in `doc/design_notes.rst`, and the design review's findings in `doc/design_review.rst`.
 
@@ -77,7 +86,7 @@ make layout
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time, about 18 minutes on 8 cores.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time, about CIMINUTES minutes on 8 cores.
 
 ## Blocks
 
@@ -85,10 +94,10 @@ The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it
 |---|---|---|---|
 | krest_idle | vin vout vref gnd | The regulator. krest_idle_core exposes the two loop-break points for the stability bench | |
 | krest_bias | vin gnd vcasn amp_source amp_sink buffer_source | Beta multiplier on res_xhigh_po with start-up, 42 nA core at the typical corner | extracted |
-| krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes, uncascoded PMOS mirror, Cc, load-tracking damping Cd, slew boosts, current limit and supply hold-off | extracted |
+| krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes on a filtered gate line, uncascoded PMOS mirror, Cc, load-tracking damping Cd with a floating restoring drive, slew boosts, current limit, supply hold-off, supply-edge couplings and the overshoot guard on vout | extracted |
 | krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus a share of the sense current | extracted |
-| krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices | schematic |
-| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | schematic |
+| krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices | schematic, not drawn yet |
+| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | schematic, not drawn yet |
 
 Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`) with DRC, LVS and one row on that block alone.
 
