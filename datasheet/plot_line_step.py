@@ -30,8 +30,6 @@ def main(arguments):
     output_axes.set_xlabel("Time (us)")
     output_axes.grid(True, alpha=0.3)
     output_axes.legend(fontsize=7, loc="center right")
-    output_axes.text(0.98, 0.62, "At no load only the divider (7.2 MOhm) discharges the 1 uF", fontsize=7,
-                     ha="right", transform=output_axes.transAxes)
     supply_axes.set_title("Line step 3.0 V to 5.0 V and back, 1 us edges, 1 uF, 10 mOhm ESR, tt", fontsize=9)
     save(page, OUTPUT, runs, __file__)
 
