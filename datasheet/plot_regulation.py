@@ -88,8 +88,8 @@ def main(arguments):
     percent_axes.set_ylabel("Output error (%)")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.grid(True, which="major", alpha=0.3)
-    axes.text(0.02, 0.03, "Readings after a supply rise at no load and 1 uA sit high, as only the divider "
-              "pulls vout down", fontsize=6, transform=axes.transAxes)
+    axes.text(0.02, 0.03, "Readings after a supply rise at no load and 1 uA sit a few mV high, where the guard "
+              "has stopped and only the divider pulls vout down", fontsize=6, transform=axes.transAxes)
     save(page, OUTPUT, runs, __file__)
 
 
