@@ -63,15 +63,15 @@ xdpo damp damp_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.5
 * the amplifier's pole at 10 mA low enough to cost the 1 kHz rejection
 xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
-* restoring drive: once damp falls well below the follower's target, push
-* about 1 uA into damp and pull 0.83 of it from amp_out, so that Cd
-* recharges in a few microseconds without loading amp_out, and the 0.17 uA
-* left over damps the swing of amp_out below its level; all of it scales
-* with sense_amp, so it is off at no load and at rest
-* The comparator has its own pair at sense_amp / 50, because the follower's
-* 40 nA nodes start from their no-load levels and wake too late for the
-* first swing. It trips once the target side carries 0.8 of the tail,
-* some 20 to 40 mV below the target in the step; at rest it carries half.
+* restoring drive
+* Once damp falls well below the follower's target, push about 1 uA into
+* damp and pull 0.83 of it from amp_out, so that Cd recharges in a few
+* microseconds without loading amp_out. The 0.17 uA left over damps the
+* swing of amp_out below its level. All of it scales with sense_amp, so it
+* is off at no load. The comparator has its own pair at sense_amp / 50,
+* because the follower's 40 nA nodes start from their no-load levels and
+* wake too late for the first swing. It trips once the target side carries
+* 0.8 of the tail, some 20 to 40 mV below the target in the step.
 * pair, small on damp to keep its load off the node
 xrestore_pair_target restore_diode amp_sink restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrestore_pair_damp vin damp restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,9 +81,9 @@ xrestore_threshold restore_detect sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5
 * target-side load and its copy, 24 um2 each to hold the ratio
 xrestore_diode restore_diode restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrestore_copy restore_detect restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* hold-down, one bias unit, so that the comparator stays off below about
-* 10 mA; without it restore_detect floats up at no load, the switch closes and
-* the sense-scaled pull feeds the gate back into amp_out
+* hold-down, one bias unit
+* Hold restore_detect down below about 10 mA, since at no load it would
+* float up, close the switch and feed the gate back into amp_out.
 xrestore_hold restore_detect amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * switch, off with restore_detect near ground
 xrestore_switch restore_common restore_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -168,16 +168,17 @@ xguard vout guard_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=150 l=0.7 nf=15 ad
 * A 2 V/us supply edge moves vcasn by up to 130 mV, and the output
 * cascode then drives fold_out against Cc and pulls amp_out with it.
 * The cascode gates therefore see vcasn through a low-pass near 8 us.
-* pseudo-resistor near 3 MOhm, gate on gnd, own well on vcasn
+* pseudo-resistor near 2.5 MOhm, gate on gnd, own well on vcasn
 xedge_filter edge_cascode_gate gnd vcasn vcasn sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * 3 pF of gate, inverted at the 1.35 V bias line, three strips
 xedge_filter_cap_a gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
 xedge_filter_cap_b gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
 xedge_filter_cap_c gnd edge_cascode_gate gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=17.5 l=19.5 ad=5.08 as=5.08 pd=35.58 ps=35.58
 
-* edge detector: 0.25 pF from vin into a node held between two diodes
-* at 2.5 nA, so that a rising edge adds to the lower diode's current and
-* a falling edge to the upper one's; the clamp keeps the node above ground
+* edge detector
+* 0.25 pF from vin into a node held between two diodes at 2.5 nA, so that
+* a rising edge adds to the lower diode's current and a falling edge to the
+* upper one's. The clamp keeps the node above ground.
 * 85 um2 gate near 0.25 pF, inverted at every supply
 xedge_cap vin edge_detect vin vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * clamp bias: replica of the detector stack at 10 nA, 4 x its width
