@@ -519,7 +519,10 @@ no load and 21.1 mV up and 39.5 mV down at 10 mA at the typical corner.
 At 50 mA, outside the rows, the rising edge leaves vout 52 mV low on the
 schematic amplifier. There the buffer's 35 uA pull-up carries the gate
 up by itself, and the 1 to 1 lift pushes amp_out about 0.7 V further than
-it needs, so the pass turns off briefly. The line bench judges the peak
+it needs, so the pass turns off briefly. With the amplifier extracted the
+line bench at 50 mA reads 47 mV (typical) and 51 mV (slow) below the level
+before the rising edge and 69 mV and 71 mV after the falling one, within
+the 150 mV that the rows allow at 10 mA. The line bench judges the peak
 above and the dip below the level before each edge, so that a coupling
 that overshoots after the falling edge, or dips after the rising one,
 is caught.
