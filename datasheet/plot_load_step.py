@@ -31,7 +31,7 @@ def main(arguments):
             axes[1][column].plot(microseconds, [current[k] * 1e3 for k in inside], color=colour, linewidth=1)
 
     axes[0][0].set_title("0 to 50 mA, 1 us edge", fontsize=9)
-    axes[0][1].set_title("50 to 0 mA, 1 us edge, after 1.2 ms at 50 mA", fontsize=9)
+    axes[0][1].set_title("50 to 0 mA after 1.2 ms, 1 us edge", fontsize=9)
     axes[0][0].legend(fontsize=7, loc="upper right")
     axes[0][1].legend(fontsize=7, loc="lower right")
     axes[0][0].set_ylabel("vout (V)")
