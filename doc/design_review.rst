@@ -11,8 +11,8 @@ extracted, and rows G1 to G5 from the review of the third version of the
 plan (recovery, supply edges and the drawn remainder). A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off run
-of ``signoff/krest_idle.toml`` at commit 31d2620, whose circuit is the
-one of this table.
+of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone at
+commit 69fe365.
 
 .. list-table::
    :header-rows: 1

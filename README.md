@@ -23,7 +23,7 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit CICOMMIT, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics, with the wiring expected of their drawn forms (0.5 pF on the gate, 0.2 pF on fb) as wire loads of the top. The worst corner is named.
+Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 69fe365, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics, with the wiring expected of their drawn forms (0.5 pF on the gate, 0.2 pF on fb) as wire loads of the top. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ make layout
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time, about CIMINUTES minutes on 8 cores.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 47 minutes on 8 cores while the machine also made the datasheet's curves, against the 30 minutes that CI aims at. The regulation bench alone, 93 runs of about 93 s each for the accuracy rows, takes about 18 minutes of it.
 
 ## Blocks
 
