@@ -60,6 +60,7 @@ datasheet: setup layout
 	$(CURVES) psrr_curve --corner tt,slow,fast -j 4 --out build/datasheet/psrr_curve
 	$(PYTHON) datasheet/plot_psrr.py build/datasheet/psrr_curve
 	$(SIM) noise --corner tt,slow,fast -j 4 --out build/datasheet/noise
+	$(CURVES) guard_forced --corner tt,slow,fast -j 3 --out build/datasheet/guard_forced
 	$(PYTHON) datasheet/plot_noise.py build/datasheet/noise
 
 # datasheet's row table, from the values of the last sign-off run of the whole circuit
