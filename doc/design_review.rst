@@ -265,7 +265,7 @@ commit 69fe365.
        vout sat 40 to 200 mV high with the pass off, and a guard driven
        by the pull-up boost would see a rising output, not a high one.
      - Serious
-     - An NMOS guard of 150 um discharges vout with 1.3 to 2 mA. The
+     - An NMOS guard of 150 um discharges vout with 1.05 to 2.1 mA. The
        plan's threshold from the replica ratio was simulated and not
        built: a ratio of 1.2 is 46 mV at vout, not 21 mV, and the ratio
        spreads 23 % at 3 sigma in regulation. The guard reads amp_out

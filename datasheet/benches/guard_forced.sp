@@ -17,15 +17,13 @@ set num_threads=1
 tran 1u 4m uic
 
 * current that the regulator's output sinks, and its supply current, over
-* the last 0.2 ms of each level
-meas tran forced_regulated avg i(vforce) from=1.8m to=2m
+* the last 0.2 ms of each level above regulation
 meas tran forced_low avg i(vforce) from=2.8m to=3m
 meas tran forced_high avg i(vforce) from=3.8m to=4m
 meas tran supply_high avg i(vsupply) from=3.8m to=4m
-let sink_1v8_ua = -forced_regulated * 1e6
 let sink_1v85_ma = -forced_low * 1e3
 let sink_2v0_ma = -forced_high * 1e3
 let supply_2v0_ua = -supply_high * 1e6
-print sink_1v8_ua sink_1v85_ma sink_2v0_ma supply_2v0_ua
+print sink_1v85_ma sink_2v0_ma supply_2v0_ua
 .endc
 .end
