@@ -469,9 +469,9 @@ nanoamperes and would fire in regulation at the fast corner, so the
 detector is a short 4/0.55 device against a sink of a quarter of
 copy_diode (3.8 nA). It trips about 0.46 V below vin at the fast corner.
 It then switches a 4.4 uA source into a 1 to 300 mirror whose output,
-15 fingers of 10 um at 0.7 um, draws 1.3 mA from vout at 1.85 V and
-1.34 mA at 2.0 V at the typical corner (1.34 to 2.0 mA over the corners),
-plus 4.4 uA from vin. Near its threshold it discharges in bursts of 1 to
+15 fingers of 10 um at 0.7 um, draws 1.35 mA from vout held at 1.85 V and
+1.36 mA at 2.0 V at the typical corner, 1.05 mA at the slow corner and
+2.06 mA at the fast one (bench guard_forced of the datasheet). Near its threshold it discharges in bursts of 1 to
 6 mV about 20 us apart, through Cc into amp_out, and settles within
 100 us. It adds 4.4 nA to the ground current at the typical corner
 (0.953 uA in all) and stays below 22 nA through the soft start. On the

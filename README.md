@@ -54,7 +54,7 @@ Every figure below comes from one run of `signoff run signoff/krest_idle.toml` a
 
 "Layout and schematic" means the amplifier, buffer and bias extracted from their layouts and the pass device and divider from their schematics. "Layout" means the bias alone, extracted. The three drawn blocks pass DRC and LVS and their own rows (krest_amp, krest_bias and krest_buffer configurations), and the three planted faults of the whole circuit and the layout fault of the bias are caught.
 
-The overshoot guard draws 1.35 mA at the typical corner when vout is held at 1.85 V from outside, and 1.05 mA (slow) to 2.06 mA (fast), with 3.6 to 8.6 uA more from vin (bench guard_forced of `datasheet/curves.toml`, run by `make datasheet`). It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. It fell from 190 uVrms once the cascode gates were filtered (design note 30). The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
+The overshoot guard draws 1.35 mA at the typical corner when vout is held at 1.85 V from outside, and 1.05 mA (slow) to 2.06 mA (fast), while the supply current is 3.6 to 8.6 uA in all (bench guard_forced of `datasheet/curves.toml`, run by `make datasheet`). It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. It fell from 190 uVrms once the cascode gates were filtered (design note 30). The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
 
 The regulator is not signed off while `signoff/pending` lists open items, each with its reason. The failures met during design are in `doc/design_notes.rst`, and the design review's findings in `doc/design_review.rst`.
 
