@@ -43,8 +43,9 @@ commit 69fe365.
      - Confirmed in simulation (design note 3). The plan's fix, sense
        current in both sinks, fails as C1 shows. Cd on amp_out through a
        follower whose conductance tracks the load damps the loop. With
-       the drawn blocks extracted every point has 46.7 degrees or more,
-       least at 10 uA (design notes 11 to 18).
+       the drawn blocks extracted and the wiring of the undrawn leaves
+       estimated, every point has 50.2 degrees or more, least at 3 uA
+       (design notes 11 to 18 and 24).
      - Rows phase_margin and phase_margin_gate at 24 points per corner,
        and the load_step rows at 10 mOhm.
    * - R3
@@ -148,8 +149,8 @@ commit 69fe365.
      - Not fixed in the buffer. Its gate pole is 18 MHz at 50 mA with the
        8 mm pass. The damping holds the full-load crossover at 250 kHz
        or less, so the pole need no longer sit near 40 MHz. The
-       full-load margin at 300 mOhm reads 76.0 degrees or more at the
-       three corners and 75.7 degrees or more at the crossings of
+       full-load margin at 300 mOhm reads 78.1 degrees or more at the
+       three corners and 81.8 degrees or more at the crossings of
        ``doc/runs.rst``.
      - Row phase_margin at 300 mOhm, figure buffer_step.gate_pole_mhz.
    * - F1

@@ -2,9 +2,13 @@ Recorded runs
 =============
 
 Runs too long for CI are make targets. Their results are recorded here,
-misses included. Every figure below comes from commit 9c9bedf, with the
-amplifier, buffer and bias simulated from their extracted layouts and the
-pass device and divider from their schematics.
+misses included. Every figure below comes from commit f4aa8ce, whose
+circuit is that of the sign-off run at 69fe365, with the amplifier, buffer
+and bias simulated from their extracted layouts and the pass device and
+divider from their schematics. Each run was started by hand as the make
+target's ``signoff sim`` lines with ``--out`` and ``-j`` added, because a
+first try with the make targets shared the machine with CI, got too
+little time and stopped at signoff's 30 minute limit with no figure.
 
 10 ms supply ramp
 -----------------
@@ -21,24 +25,27 @@ the end of the ramp.
      - Overshoot above the final value
      - vout at the end
    * - tt, 3.6 V, 27 C
-     - 6507 us
-     - 0.06 %
-     - 1.8025 V
+     - 6499 us
+     - 0.65 %
+     - 1.8008 V
    * - ss, 3.0 V, 0 C
-     - 8193 us
-     - 0.03 %
-     - 1.8010 V
+     - 8172 us
+     - 0.44 %
+     - 1.8005 V
    * - ff, 5.0 V, 70 C
-     - 4472 us
-     - 0.09 %
-     - 1.8051 V
+     - 4468 us
+     - 0.74 %
+     - 1.8045 V
 
 The output enters the band while the supply is still rising, so the
 settling time measures the ramp, and the start-up settling row is missed
 by design here. The supply hold-off in the amplifier keeps the pass off
-until the input pair has headroom, so the output ends within 6 mV of
+until the input pair has headroom, so the output ends within 5 mV of
 1.8 V at every corner. Before the hold-off it ended 43 to 57 mV high
-(design notes 8 and 17).
+(design notes 8 and 17). The overshoot reads 0.44 to 0.74 % where it read
+0.03 to 0.09 % before the guard, because the output now peaks a few
+millivolts high at the end of the soft start and the guard brings it
+back (design note 31).
 
 Crossings
 ---------
@@ -57,17 +64,17 @@ slow devices at 5.0 V and 70 C, and fast devices at 3.0 V and 0 C.
      - Margin at vout, 50 mA, 300 mOhm
      - No-load amplifier gain
    * - ss, 5.0 V, 70 C
-     - 0.71 %
-     - 89.5 deg
-     - 55.2 deg
-     - 75.7 deg
+     - 0.26 %
+     - 89.1 deg
+     - 63.5 deg
+     - 81.8 deg
      - 45.5 dB
    * - ff, 3.0 V, 0 C
-     - 0.43 %
-     - 81.6 deg
-     - 59.4 deg
-     - 82.6 deg
+     - 0.19 %
+     - 76.7 deg
+     - 66.0 deg
+     - 87.3 deg
      - 54.3 dB
 
-Every figure meets its row. The probe at the pass gate reads 70.9 deg or
+Every figure meets its row. The probe at the pass gate reads 75.8 deg or
 more at the same points.
