@@ -64,9 +64,10 @@ def main(arguments):
     # one trace for each corner and load, named without the corner's own supply, which the ramp replaces
     known = list(LOADS)
     for run in runs:
-        if load_name(run) not in known:
-            raise RunError(f"{run['path']}: no colour for a load of {load_name(run)}")
-    ordered = in_corner_order(sorted(runs, key=lambda run: known.index(load_name(run))), CORNERS)
+        run["load"] = load_name(run)
+        if run["load"] not in known:
+            raise RunError(f"{run['path']}: no colour for a load of {run['load']}")
+    ordered = in_corner_order(sorted(runs, key=lambda run: known.index(run["load"])), CORNERS)
     for run in ordered:
         run["conditions"] = f"{run['corner']}, {run['temp']:g} C"
     starts = sorted({run["vdd"] for run in ordered})
@@ -75,7 +76,7 @@ def main(arguments):
     start = starts[0]
     rates = []
     for run in ordered:
-        load = load_name(run)
+        load = run["load"]
         colour = LOADS[load]
         time, supply, output = read_wave(run, WAVE, COLUMNS)
         rates.append(ramp_rate(time, supply))

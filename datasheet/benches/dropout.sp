@@ -21,8 +21,8 @@ xdut vin vout vref 0 krest_idle
 * electronic load does, so that the output does not swing below ground once
 * the regulator has dropped out.
 bload vout 0 i={iload} * min(max((time - 1m) / 0.1m, 0), 1) * min(max(v(vout) / 0.1, 0), 1)
-* A resistive load instead (iload=0, rload=36) lets the output follow the
-* supply down once the pass is fully on.
+* A resistive load instead (iload=0, rload=36) tells the sink's own part in
+* the collapse below dropout from the regulator's.
 rl vout 0 {rload}
 cload vout esr_node 1u
 resr esr_node 0 0.1
