@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG = signoff/krest_idle.toml
 SIM = signoff sim $(CONFIG)
 CURVES = signoff sim datasheet/curves.toml
-DRAWN = krest_amp krest_bias krest_buffer
+DRAWN = krest_amp krest_bias krest_buffer krest_divider
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: setup layout pictures run test signoff datasheet rows ramp-10ms gain-corners floor-slow crossings
@@ -16,7 +16,7 @@ setup:
 # drawn blocks, from their klayout.db scripts
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
 # layout pictures for the documents, committed with this target as their generator
@@ -36,7 +36,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml $(CONFIG); do signoff run $$configuration || exit 1; done
+	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml signoff/krest_divider.toml $(CONFIG); do signoff run $$configuration || exit 1; done
 
 # datasheet curves, each plot naming its run; the PNGs in doc/ are committed with this target as their generator
 datasheet: setup layout

@@ -18,15 +18,10 @@ iprobe_out 0 vout dc 0 ac 0
 vprobe_gate gate buffer_out dc 0 ac 0
 iprobe_gate 0 gate dc 0 ac 0
 
-* guess the divider and the pass gate, because res_xhigh_po has false
-* operating points of kilovolts that a poor first guess can fall into
+* guess the divider's labelled inner nets and the pass gate, because res_xhigh_po
+* has false operating points of kilovolts that a poor first guess can fall into
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(gate)={vdd - 0.9} v(xdut.amp_out)={vdd - 2.0} v(xdut.xamp.damp)={vdd - 1.2}
-+ v(xdut.xdivider.xr1.t1)=1.8 v(xdut.xdivider.xr1.t2)=1.5
-+ v(xdut.xdivider.xr2.t1)=1.5 v(xdut.xdivider.xr2.t2)=1.2
-+ v(xdut.xdivider.xr3.t1)=1.2 v(xdut.xdivider.xr3.t2)=0.9
-+ v(xdut.xdivider.xr4.t1)=0.9 v(xdut.xdivider.xr4.t2)=0.6
-+ v(xdut.xdivider.xr5.t1)=0.6 v(xdut.xdivider.xr5.t2)=0.3
-+ v(xdut.xdivider.xr6.t1)=0.3 v(xdut.xdivider.xr6.t2)=0
++ v(xdut.xdivider.u1)=1.5 v(xdut.xdivider.l1)=0.9 v(xdut.xdivider.l2)=0.6 v(xdut.xdivider.l3)=0.3
 
 .control
 set num_threads=1

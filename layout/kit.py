@@ -1,8 +1,8 @@
 # Kit layers and drawing primitives
 
 # Every block script imports this module for the kit's layer table, the rules it
-# draws to, and rectangles, cut arrays and labels in one cell. Placement, matching
-# and wiring stay in the block scripts.
+# draws to, and rectangles, cut arrays, contacts, via stacks and labels in one cell.
+# Placement, matching and wiring stay in the block scripts.
 import os
 
 import klayout.db as db
@@ -38,6 +38,14 @@ TIP_IMPLANT = 0.185      # hvntm around n diff
 WELL_OVER_TAP = 0.33     # HV n-well around its n-tap
 WELL_SPACE = 2.0         # between HV n-wells on different nets
 HV_MARKER = 0.3          # hvi beyond everything
+IMPLANT_SPACE = 0.38     # nsdm to nsdm, psdm to psdm
+TIP_IMPLANT_SPACE = 0.7  # hvntm to hvntm
+NPC_SPACE = 0.27         # npc to npc
+
+# metal levels from li up, and the cut from each to the next
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": ("mcon", CUT), "met1": ("via1", VIA1), "met2": ("via2", VIA2), "met3": ("via3", VIA3),
+             "met4": ("via4", VIA4)}
 
 
 def snap(value):
@@ -99,6 +107,26 @@ class Drawing:
                 if self.clear(layer, x, y, pitch):
                     self.rect(layer, x, y, x + size, y + size)
 
+    def poly_contact(self, x, y):
+        """A licon on a poly pad, with npc around it and li over it."""
+        self.square("poly", x, y, 0.45)
+        self.square("licon", x, y, CUT)
+        self.square("npc", x, y, 0.37)
+        self.square("li", x, y, 0.33)
+
+    def stack(self, x, y, low, high, landings):
+        """One cut of every level from metal low up to metal high, centred on x, y.
+
+        landings gives, by cut layer, the sizes of the squares of metal below and above the cut.
+        """
+        levels = METALS[METALS.index(low):METALS.index(high) + 1]
+        for lower, upper in zip(levels, levels[1:]):
+            cut, size = CUT_ABOVE[lower]
+            below, above = landings[cut]
+            self.square(cut, x, y, size)
+            self.square(lower, x, y, below)
+            self.square(upper, x, y, above)
+
     def region(self, layer):
         """The shapes on a layer so far, as one region."""
         return db.Region(self.top.begin_shapes_rec(self.index[layer]))
@@ -107,6 +135,11 @@ class Drawing:
         """Put a region in place of everything on a layer."""
         self.top.shapes(self.index[layer]).clear()
         self.top.shapes(self.index[layer]).insert(region)
+
+    def fill_gaps(self, layer, gap):
+        """Merge a layer, closing every gap under gap between its shapes, as a spacing rule asks."""
+        step = int(gap / 2 / self.layout.dbu) + 1
+        self.replace(layer, self.region(layer).merged().sized(step).sized(-step))
 
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)

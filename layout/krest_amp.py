@@ -1,139 +1,49 @@
 # Error amplifier layout
 
 # Run as: $PYTHON_EXE layout/krest_amp.py build/gds/krest_amp.gds
-import os
 import statistics
 import sys
 
 import klayout.db as db
 
-# kit layers, GDS layer and datatype
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-}
+import kit
+from kit import (CUT, CUT_PITCH, HV_MARKER, IMPLANT, IMPLANT_SPACE, MCON_PITCH, NPC_SPACE, TAP, TIP_IMPLANT,
+                 TIP_IMPLANT_SPACE, VIA3, VIA3_PITCH, WELL_OVER_TAP, WELL_SPACE, snap)
 
 # rules used, um
-GRID = 0.005
-CUT = 0.17               # licon and mcon
-CUT_PITCH = 0.34
-MCON_PITCH = 0.36
 SD = 0.29                # source and drain beyond the gate
 GAP = 0.8                # between devices on one gate bar
 GROUP_GAP = 1.6          # between gate bars, room for the next bar's contact tab
 TAB_REACH = 0.9          # gate edge to the tab's contact centre
-TAP = 0.29               # tap bar width
-IMPLANT = 0.125          # nsdm or psdm around diff and tap
-TIP_IMPLANT = 0.185      # hvntm around n diff
-WELL_OVER_TAP = 0.33     # HV n-well around its n-tap
-WELL_SPACE = 2.0         # between HV n-wells on different nets
 TAP_TO_WELL = 0.8        # p-tap to a foreign n-well
 TAP_CLEAR = 0.5          # tap to poly
 TRACK_PITCH = 0.5        # met1 tracks, 0.32 wide
 TRUNK_PITCH = 0.7        # met2 trunks, 0.32 wide
 ROW_CLEAR = 1.4          # gate edge to the nearest track centre
 BAR_CLEAR = 0.76         # tap bar to the nearest track centre
-HV_MARKER = 0.3          # hvi beyond everything
+# metal squares below and above each cut
+LANDINGS = {"via1": (0.32, 0.32), "via2": (0.37, 0.4), "via3": (0.5, 0.4)}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("krest_amp")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-drawing = True
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    if drawing:
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        top.shapes(index[layer]).insert(box)
-
-
-def label(layer, text, x, y):
-    top.shapes(index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
-
-
-placed = {}
-
-
-def clear(layer, x, y, pitch):
-    """Whether a new cut keeps its spacing from the cuts already placed on its layer."""
-    bucket = placed.setdefault(layer, {})
-    key = (int(x // 2), int(y // 2))
-    for i in (-1, 0, 1):
-        for j in (-1, 0, 1):
-            for u, v in bucket.get((key[0] + i, key[1] + j), []):
-                if abs(u - x) < pitch - 1e-6 and abs(v - y) < pitch - 1e-6:
-                    return False
-    bucket.setdefault(key, []).append((x, y))
-    return True
-
-
-def cuts(layer, size, pitch, x1, y1, x2, y2):
-    """A centred array of square cuts inside the box, leaving out any too near one already placed."""
-    if not drawing:
-        return
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-    bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            if clear(layer, x, y, pitch):
-                rect(layer, x, y, x + size, y + size)
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+drawing = kit.Drawing("krest_amp")
 
 
 def mcon(x, y):
-    square("li", x, y, 0.33)
-    square("mcon", x, y, CUT)
-
-
-def via1(x, y):
-    square("met1", x, y, 0.32)
-    square("met2", x, y, 0.32)
-    square("via1", x, y, 0.15)
-
-
-def via2(x, y):
-    square("met2", x, y, 0.37)
-    square("met3", x, y, 0.4)
-    square("via2", x, y, 0.2)
-
-
-def via3(x, y):
-    square("met3", x, y, 0.5)
-    square("met4", x, y, 0.4)
-    square("via3", x, y, 0.2)
-
-
-def poly_contact(x, y):
-    square("poly", x, y, 0.45)
-    square("licon", x, y, CUT)
-    square("npc", x, y, 0.37)
-    square("li", x, y, 0.33)
+    """An mcon on li, for a met1 track that covers it."""
+    drawing.square("li", x, y, 0.33)
+    drawing.square("mcon", x, y, CUT)
 
 
 def device(x, y, width, length, kind):
     """A strip transistor, gate from y to y + length, contacted pads below and above."""
-    rect("diff", x, y - SD, x + width, y + length + SD)
-    rect("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - SD - IMPLANT, x + width + IMPLANT, y + length + SD + IMPLANT)
+    drawing.rect("diff", x, y - SD, x + width, y + length + SD)
+    drawing.rect("nsdm" if kind == "n" else "psdm", x - IMPLANT, y - SD - IMPLANT, x + width + IMPLANT,
+                 y + length + SD + IMPLANT)
     if kind == "n":
-        rect("hvntm", x - TIP_IMPLANT, y - SD - TIP_IMPLANT, x + width + TIP_IMPLANT, y + length + SD + TIP_IMPLANT)
+        drawing.rect("hvntm", x - TIP_IMPLANT, y - SD - TIP_IMPLANT, x + width + TIP_IMPLANT,
+                     y + length + SD + TIP_IMPLANT)
     for centre in (y - 0.145, y + length + 0.145):
-        cuts("licon", CUT, CUT_PITCH, x + 0.14, centre - 0.085, x + width - 0.14, centre + 0.085)
-        rect("li", x + 0.06, centre - 0.085, x + width - 0.06, centre + 0.085)
+        drawing.cuts("licon", CUT, CUT_PITCH, x + 0.14, centre - 0.085, x + width - 0.14, centre + 0.085)
+        drawing.rect("li", x + 0.06, centre - 0.085, x + width - 0.06, centre + 0.085)
 
 
 def row(x, y, length, kind, tab, devices):
@@ -151,11 +61,11 @@ def row(x, y, length, kind, tab, devices):
             position += width + GAP
             number += 1
         last = position - GAP
-        rect("poly", first - 1.0, y, last + 0.3, y + length)
+        drawing.rect("poly", first - 1.0, y, last + 0.3, y + length)
         edge = y if tab < 0 else y + length
         contact = (first - 0.725, edge + tab * TAB_REACH)
-        rect("poly", first - 1.0, edge, first - 0.45, edge + tab * (SD + 0.4))
-        poly_contact(*contact)
+        drawing.rect("poly", first - 1.0, edge, first - 0.45, edge + tab * (SD + 0.4))
+        drawing.poly_contact(*contact)
         pins.append((gate, contact[0], contact[1], tab, True))
         position = last + GROUP_GAP
     return position - GROUP_GAP + 0.3, pins
@@ -171,8 +81,7 @@ class Band:
         self.place(0.0, dry=True)
 
     def place(self, base, dry=False):
-        global drawing
-        drawing = not dry
+        drawing.enabled = not dry
         self.base, self.pins, self.frames, x = base, [], [], 0.0
         for number, (net, rows) in enumerate(self.segments):
             if number:
@@ -191,7 +100,7 @@ class Band:
                 right = max(right, self.width)
             self.frames.append((net, left, right, columns))
             x = right
-        drawing = True
+        drawing.enabled = True
         self.right = x
 
     def bridges(self):
@@ -203,7 +112,7 @@ class Band:
                           if s == side and not gate)
             for number, (place, px, py, net, segment) in enumerate(pads):
                 if number and pads[number - 1][3] == net and pads[number - 1][0] == place:
-                    rect("li", pads[number - 1][1], py - 0.085, px, py + 0.085)
+                    drawing.rect("li", pads[number - 1][1], py - 0.085, px, py + 0.085)
                     clusters[-1][1].append(px)
                 else:
                     clusters.append((net, [px], side, py, segment))
@@ -218,27 +127,27 @@ def frame(kind, x1, x2, y1, y2, columns, bars):
               (x1 - TAP, y1 - TAP, x1, y2 + TAP, ""), (x2, y1 - TAP, x2 + TAP, y2 + TAP, "")]
     pieces += [(column, y1 - TAP, column + TAP, y2 + TAP, "") for column in columns]
     for px1, py1, px2, py2, name in pieces:
-        rect("tap", px1, py1, px2, py2)
-        rect(implant, px1 - IMPLANT, py1 - IMPLANT, px2 + IMPLANT, py2 + IMPLANT)
-        rect("li", px1 + 0.06, py1 + 0.06, px2 - 0.06, py2 - 0.06)
+        drawing.rect("tap", px1, py1, px2, py2)
+        drawing.rect(implant, px1 - IMPLANT, py1 - IMPLANT, px2 + IMPLANT, py2 + IMPLANT)
+        drawing.rect("li", px1 + 0.06, py1 + 0.06, px2 - 0.06, py2 - 0.06)
         if name:
-            cuts("licon", CUT, CUT_PITCH, px1 + 0.3, py1 + 0.06, px2 - 0.3, py2 - 0.06)
+            drawing.cuts("licon", CUT, CUT_PITCH, px1 + 0.3, py1 + 0.06, px2 - 0.3, py2 - 0.06)
             if name in bars:
-                rect("met1", px1, py1 - 0.03, px2, py2 + 0.03)
-                cuts("mcon", CUT, MCON_PITCH, px1 + 0.3, py1 + 0.06, px2 - 0.3, py2 - 0.06)
+                drawing.rect("met1", px1, py1 - 0.03, px2, py2 + 0.03)
+                drawing.cuts("mcon", CUT, MCON_PITCH, px1 + 0.3, py1 + 0.06, px2 - 0.3, py2 - 0.06)
         else:
-            cuts("licon", CUT, CUT_PITCH, px1 + 0.06, py1 + 0.3, px2 - 0.06, py2 - 0.3)
+            drawing.cuts("licon", CUT, CUT_PITCH, px1 + 0.06, py1 + 0.3, px2 - 0.06, py2 - 0.3)
     if kind == "p":
-        rect("nwell", x1 - TAP - WELL_OVER_TAP, y1 - TAP - WELL_OVER_TAP, x2 + TAP + WELL_OVER_TAP,
-             y2 + TAP + WELL_OVER_TAP)
+        drawing.rect("nwell", x1 - TAP - WELL_OVER_TAP, y1 - TAP - WELL_OVER_TAP, x2 + TAP + WELL_OVER_TAP,
+                     y2 + TAP + WELL_OVER_TAP)
 
 
 def mim(x, y, side):
     """cap_mim_m3_1: met3 bottom plate, capm, via3 array and met4 top plate."""
-    rect("capm", x, y, x + side, y + side)
-    rect("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    cuts("via3", 0.2, 0.4, x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4)
-    rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    drawing.rect("capm", x, y, x + side, y + side)
+    drawing.rect("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    drawing.cuts("via3", VIA3, VIA3_PITCH, x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4)
+    drawing.rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
 
 
 print("krest_amp: placing the bands")
@@ -364,7 +273,7 @@ NEAR_ROW = ["amp_out", "fold_out", "fold_diode", "mirror"]
 
 print("krest_amp: choosing tracks")
 # clusters of pads joined in li, found without drawing
-drawing = False
+drawing.enabled = False
 channels = {}        # (band, side): {net: number of clusters}
 for number, band in enumerate(bands):
     for net, _, side, _, segment in band.bridges():
@@ -375,7 +284,7 @@ for number, band in enumerate(bands):
         if gate and net != segment:
             channels.setdefault((number, side), {}).setdefault(net, 0)
             channels[(number, side)][net] += 1
-drawing = True
+drawing.enabled = True
 frame_regions = {}
 for number, band in enumerate(bands):
     for net, *_ in band.frames:
@@ -433,7 +342,7 @@ stubs = []           # (x, y1, y2, net)
 
 
 def stub(net, px, y1, y2):
-    rect("li", px - 0.085, min(y1, y2), px + 0.085, max(y1, y2))
+    drawing.rect("li", px - 0.085, min(y1, y2), px + 0.085, max(y1, y2))
     stubs.append((px, min(y1, y2), max(y1, y2), net))
 
 
@@ -491,10 +400,11 @@ ends = {}
 for (number, side, net), ty in track_y.items():
     if net in trunk_x:
         spans.setdefault((number, side, net), []).append(trunk_x[net])
-        via1(trunk_x[net], ty)
+        drawing.stack(trunk_x[net], ty, "met1", "met2", LANDINGS)
         ends.setdefault(net, []).append(ty)
 for (number, side, net), xs in spans.items():
-    rect("met1", min(xs) - 0.2, track_y[(number, side, net)] - 0.16, max(xs) + 0.2, track_y[(number, side, net)] + 0.16)
+    ty = track_y[(number, side, net)]
+    drawing.rect("met1", min(xs) - 0.2, ty - 0.16, max(xs) + 0.2, ty + 0.16)
 # frame nets: one bar of each frame, the one nearest the trunk's tracks
 for net, regions in frame_regions.items():
     if net not in trunk_x:
@@ -509,8 +419,8 @@ for net, regions in frame_regions.items():
     for group in groups:
         candidates = [bar for bar in bars if bar[0] == net and bar[4] in group]
         chosen = min(candidates, key=lambda bar: abs(bar[3] - middle))
-        rect("met1", trunk_x[net] - 0.16, chosen[3] - 0.175, trunk_x[net] + 0.16, chosen[3] + 0.175)
-        via1(trunk_x[net], chosen[3])
+        drawing.rect("met1", trunk_x[net] - 0.16, chosen[3] - 0.175, trunk_x[net] + 0.16, chosen[3] + 0.175)
+        drawing.stack(trunk_x[net], chosen[3], "met1", "met2", LANDINGS)
         ends.setdefault(net, []).append(chosen[3])
 for net, edge in PORTS.items():
     if edge:
@@ -534,45 +444,37 @@ for net, (cap, plate) in STRAPS.items():
         strap += 1.5
     used.append(strap)
     ends[net].append(strap)
-    via2(trunk_x[net], strap)
+    drawing.stack(trunk_x[net], strap, "met2", "met3", LANDINGS)
     if plate == "bottom":
-        rect("met3", trunk_x[net] - 0.2, strap - 0.2, MIM_X, strap + 0.2)
+        drawing.rect("met3", trunk_x[net] - 0.2, strap - 0.2, MIM_X, strap + 0.2)
     else:
         # the top plate is reached in met4, since other met3 keeps 1.34 um from capm
-        rect("met3", trunk_x[net] - 0.2, strap - 0.2, MIM_X - 2.0, strap + 0.2)
-        via3(MIM_X - 2.0, strap)
-        rect("met4", MIM_X - 2.2, strap - 0.3, MIM_X + 0.5, strap + 0.3)
+        drawing.rect("met3", trunk_x[net] - 0.2, strap - 0.2, MIM_X - 2.0, strap + 0.2)
+        drawing.stack(MIM_X - 2.0, strap, "met3", "met4", LANDINGS)
+        drawing.rect("met4", MIM_X - 2.2, strap - 0.3, MIM_X + 0.5, strap + 0.3)
 
 for net, x in trunk_x.items():
-    rect("met2", x - 0.16, min(ends[net]) - 0.16, x + 0.16, max(ends[net]) + 0.16)
+    drawing.rect("met2", x - 0.16, min(ends[net]) - 0.16, x + 0.16, max(ends[net]) + 0.16)
 
 print("krest_amp: markers and ports")
 for net, edge in PORTS.items():
     y = {1: top_edge, -1: bottom_edge, 0: max(ends[net])}[edge]
-    label("met2", net, trunk_x[net], y)
+    drawing.label("met2", net, trunk_x[net], y)
 for net in ("fold_out", "damp"):
-    label("met2", net, trunk_x[net], statistics.mean(ends[net]))
+    drawing.label("met2", net, trunk_x[net], statistics.mean(ends[net]))
 gnd_bar = next(bar for bar in bars if bar[0] == "gnd" and bar[5] < 0)
 vin_bar = next(bar for bar in bars if bar[0] == "vin" and bar[5] > 0)
-label("met1", "gnd", (gnd_bar[1] + gnd_bar[2]) / 2, gnd_bar[3])
-label("met1", "vin", (vin_bar[1] + vin_bar[2]) / 2, vin_bar[3])
-label("met3", "vout", MIM_X + 1.0, cc_y - 0.1)
+drawing.label("met1", "gnd", (gnd_bar[1] + gnd_bar[2]) / 2, gnd_bar[3])
+drawing.label("met1", "vin", (vin_bar[1] + vin_bar[2]) / 2, vin_bar[3])
+drawing.label("met3", "vout", MIM_X + 1.0, cc_y - 0.1)
 devices = db.Region()
 for name in ("nwell", "tap", "diff", "poly"):
-    devices += db.Region(top.shapes(index[name]))
-extent = devices.bbox().to_dtype(layout.dbu).enlarged(HV_MARKER, HV_MARKER)
-rect("hvi", extent.left, extent.bottom, extent.right, extent.top)
+    devices += drawing.region(name)
+extent = devices.bbox().to_dtype(drawing.layout.dbu).enlarged(HV_MARKER, HV_MARKER)
+drawing.rect("hvi", extent.left, extent.bottom, extent.right, extent.top)
 
 # implants, tip implant and npc merged where their gaps are under the spacing rule
-for name, gap in (("nsdm", 0.38), ("psdm", 0.38), ("hvntm", 0.7), ("npc", 0.27)):
-    region = db.Region(top.shapes(index[name])).merged()
-    step = int(gap / 2 / layout.dbu) + 1
-    region = region.sized(step).sized(-step)
-    top.shapes(index[name]).clear()
-    top.shapes(index[name]).insert(region)
+for name, gap in (("nsdm", IMPLANT_SPACE), ("psdm", IMPLANT_SPACE), ("hvntm", TIP_IMPLANT_SPACE), ("npc", NPC_SPACE)):
+    drawing.fill_gaps(name, gap)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/krest_amp.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
-extent = top.dbbox()
-print(f"krest_amp: {extent.width():.2f} x {extent.height():.2f} um, written to {output}")
+drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/krest_amp.gds")

@@ -1,122 +1,83 @@
 # Beta-multiplier bias layout
 
-import os
 import sys
 
-import klayout.db as db
-
-# kit layers
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "urpm": (79, 20), "polyres": (66, 13),
-}
-LABEL = (68, 5)
+import kit
+from kit import CUT, CUT_PITCH, IMPLANT, TAP, TIP_IMPLANT, WELL_OVER_TAP
 
 # rules in um
 SD = 0.29          # source and drain length beyond the gate
-CUT = 0.17         # licon and mcon
-PITCH = 0.34       # licon pitch
-TAP = 0.29         # ring width
 WIRE = 0.23        # li, met1 and met2 wires
+# metal squares below and above each cut
+LANDINGS = {"mcon": (0.33, 0.29), "via1": (0.32, 0.32), "via2": (0.37, 0.5), "via3": (0.5, 0.4)}
 
-shapes = {name: db.Region() for name in LAYERS}
-ndiff, pdiff, labels = db.Region(), db.Region(), []
-
-
-def nm(value):
-    return int(round(value * 1000))
+drawing = kit.Drawing("krest_bias")
 
 
-def rect(layer, x1, y1, x2, y2):
-    shapes[layer].insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def units(value):
+    """A length in database units."""
+    return round(value / drawing.layout.dbu)
 
 
 def wire(layer, *points, width=WIRE):
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         half = width / 2
-        rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-# via stacks
-LEVELS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"li": ("mcon", 0.17, 0.33, 0.29), "met1": ("via", 0.15, 0.32, 0.32),
-        "met2": ("via2", 0.2, 0.37, 0.5), "met3": ("via3", 0.2, 0.5, 0.4)}
+        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def stack(x, y, low, high):
-    for level, upper in zip(LEVELS[LEVELS.index(low):LEVELS.index(high)], LEVELS[LEVELS.index(low) + 1:]):
-        cut, size, below, above = CUTS[level]
-        square(cut, x, y, size)
-        square(level, x, y, below)
-        square(upper, x, y, above)
-
-
-def poly_contact(x, y):
-    square("licon", x, y, CUT)
-    square("poly", x, y, 0.45)
-    square("npc", x, y, 0.37)
-    square("li", x, y, 0.33)
-
-
-def label(text, x, y):
-    labels.append((text, x, y))
+    drawing.stack(x, y, low, high, LANDINGS)
 
 
 def mos(x, y, width, length, kind):
     """A strip transistor: gate from y to y + length, pads below and above; returns the pad centres."""
-    box = db.Box(nm(x), nm(y - SD), nm(x + width), nm(y + length + SD))
-    shapes["diff"].insert(box)
-    (ndiff if kind == "n" else pdiff).insert(box)
-    count = max(1, int((width - 0.12 + CUT) / PITCH + 1e-6))
-    span = count * PITCH - CUT
+    drawing.rect("diff", x, y - SD, x + width, y + length + SD)
+    count = max(1, int((width - 0.12 + CUT) / CUT_PITCH + 1e-6))
+    span = count * CUT_PITCH - CUT
     first = x + (width - span) / 2
     pads = {}
     for side, centre in (("bottom", y - 0.145), ("top", y + length + 0.145)):
         for index in range(count):
-            square("licon", first + index * PITCH + CUT / 2, centre, CUT)
-        rect("li", first - 0.08, centre - 0.085, first + span + 0.08, centre + 0.085)
+            drawing.square("licon", first + index * CUT_PITCH + CUT / 2, centre, CUT)
+        drawing.rect("li", first - 0.08, centre - 0.085, first + span + 0.08, centre + 0.085)
         pads[side] = (round(x + width / 2, 3), centre)
     return pads
 
 
 def ring(x1, y1, x2, y2, kind):
     """Tap ring around the inner box, with li on its centreline."""
-    outer = db.Box(nm(x1 - TAP), nm(y1 - TAP), nm(x2 + TAP), nm(y2 + TAP))
-    inner = db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
-    shapes["tap"] += db.Region(outer) - db.Region(inner)
-    shapes["li"] += db.Region(outer.enlarged(nm(-0.06))) - db.Region(inner.enlarged(nm(0.06)))
     implant = "psdm" if kind == "p" else "nsdm"
-    shapes[implant] += db.Region(outer.enlarged(nm(0.125))) - db.Region(inner.enlarged(nm(-0.125)))
+    # four sides on each layer, from the inner box grown by inside, outwards by width
+    for layer, inside, width in (("tap", 0.0, TAP), ("li", 0.06, TAP - 0.12),
+                                 (implant, -IMPLANT, TAP + 2 * IMPLANT)):
+        left, bottom, right, top = x1 - inside, y1 - inside, x2 + inside, y2 + inside
+        drawing.rect(layer, left - width, bottom - width, right + width, bottom)
+        drawing.rect(layer, left - width, top, right + width, top + width)
+        drawing.rect(layer, left - width, bottom, left, top)
+        drawing.rect(layer, right, bottom, right + width, top)
     if kind == "n":
-        rect("nwell", x1 - TAP - 0.33, y1 - TAP - 0.33, x2 + TAP + 0.33, y2 + TAP + 0.33)
+        drawing.rect("nwell", x1 - TAP - WELL_OVER_TAP, y1 - TAP - WELL_OVER_TAP, x2 + TAP + WELL_OVER_TAP,
+                     y2 + TAP + WELL_OVER_TAP)
     middle = TAP / 2
     for y in (y1 - middle, y2 + middle):
         position = x1 - TAP + 0.14
         while position + CUT <= x2 + TAP - 0.14 + 1e-6:
-            square("licon", position + CUT / 2, y, CUT)
-            position += PITCH
+            drawing.square("licon", position + CUT / 2, y, CUT)
+            position += CUT_PITCH
     for x in (x1 - middle, x2 + middle):
         position = y1 + 0.2
         while position + CUT <= y2 - 0.2 + 1e-6:
-            square("licon", x, position + CUT / 2, CUT)
-            position += PITCH
+            drawing.square("licon", x, position + CUT / 2, CUT)
+            position += CUT_PITCH
 
 
 def ring_metal(x1, x2, y):
     """met1 along one horizontal side of a ring, for the supply ports."""
     position = x1 - TAP + 0.14
     while position + CUT <= x2 + TAP - 0.14 + 1e-6:
-        square("mcon", position + CUT / 2, y, CUT)
-        position += 2 * PITCH
-    rect("met1", x1 - TAP, y - 0.115, x2 + TAP, y + 0.115)
+        drawing.square("mcon", position + CUT / 2, y, CUT)
+        position += 2 * CUT_PITCH
+    drawing.rect("met1", x1 - TAP, y - 0.115, x2 + TAP, y + 0.115)
 
 
 def row(x, y, width, length, count, kind, tab_side):
@@ -128,22 +89,22 @@ def row(x, y, width, length, count, kind, tab_side):
     positions.append(positions[-1] + width + end_gap)
     pads = [mos(px, y, width, length, kind) for px in positions]
     first, last = positions[1], positions[-2] + width
-    rect("poly", first - 1.0, y, last + 1.0, y + length)
+    drawing.rect("poly", first - 1.0, y, last + 1.0, y + length)
     # dummies: own gate, outward contact
     for px, outward in ((positions[0], -1), (positions[-1], 1)):
         inner_edge = px + width + 0.3 if outward < 0 else px - 0.3
         outer_edge = px - 1.05 if outward < 0 else px + width + 1.05
-        rect("poly", inner_edge, y, outer_edge, y + length)
-        poly_contact(px - 0.775 if outward < 0 else px + width + 0.775, y + length / 2)
+        drawing.rect("poly", inner_edge, y, outer_edge, y + length)
+        drawing.poly_contact(px - 0.775 if outward < 0 else px + width + 0.775, y + length / 2)
     # tab from the bar to a contact outside the row
     tab_x1, tab_x2 = first - 1.0, first - 0.45
     if tab_side > 0:
-        rect("poly", tab_x1, y + length, tab_x2, y + length + SD + 0.4)
+        drawing.rect("poly", tab_x1, y + length, tab_x2, y + length + SD + 0.4)
         contact = (round((tab_x1 + tab_x2) / 2, 3), y + length + SD + 0.61)
     else:
-        rect("poly", tab_x1, y - SD - 0.4, tab_x2, y)
+        drawing.rect("poly", tab_x1, y - SD - 0.4, tab_x2, y)
         contact = (round((tab_x1 + tab_x2) / 2, 3), y - SD - 0.61)
-    poly_contact(*contact)
+    drawing.poly_contact(*contact)
     return pads, positions, contact
 
 
@@ -152,18 +113,18 @@ def dummy_tie(pads, px, width, length, y, to):
     left = to < px
     gate_x = px - 0.775 if left else px + width + 0.775
     for _, centre in pads.values():
-        rect("li", to, centre - 0.085, px + width / 2, centre + 0.085)
-    rect("li", to, y + length / 2 - 0.085, gate_x, y + length / 2 + 0.085)
+        drawing.rect("li", to, centre - 0.085, px + width / 2, centre + 0.085)
+    drawing.rect("li", to, y + length / 2 - 0.085, gate_x, y + length / 2 + 0.085)
 
 
 def resistor(x, y, length):
     """One straight res_xhigh_po segment, 0.69 wide, heads with 0.19 x 2.0 contacts."""
-    rect("poly", x, y - 0.08, x + 0.69, y + 2 * 2.0 + length + 0.08)
-    rect("polyres", x, y + 2.0, x + 0.69, y + 2.0 + length)
+    drawing.rect("poly", x, y - 0.08, x + 0.69, y + 2 * 2.0 + length + 0.08)
+    drawing.rect("polyres", x, y + 2.0, x + 0.69, y + 2.0 + length)
     heads = []
     for bottom in (y, y + 2.0 + length):
-        rect("licon", x + 0.25, bottom, x + 0.44, bottom + 2.0)
-        rect("li", x, bottom - 0.08, x + 0.69, bottom + 2.08)
+        drawing.rect("licon", x + 0.25, bottom, x + 0.44, bottom + 2.0)
+        drawing.rect("li", x, bottom - 0.08, x + 0.69, bottom + 2.08)
         heads.append((x + 0.345, bottom + 1.0))
     return heads
 
@@ -173,29 +134,29 @@ def head_metal(x, y):
     for row_index in range(5):
         cy = y - 0.765 + row_index * 0.38
         for cx in (x - 0.18, x + 0.18):
-            square("mcon", cx, cy, CUT)
-    rect("met1", x - 0.295, y - 0.95, x + 0.295, y + 0.95)
+            drawing.square("mcon", cx, cy, CUT)
+    drawing.rect("met1", x - 0.295, y - 0.95, x + 0.295, y + 0.95)
 
 
 def mim(x, y, side):
     """cap_mim_m3_1: met3 bottom plate, capm, via3 array and met4 top plate."""
-    rect("capm", x, y, x + side, y + side)
-    rect("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    drawing.rect("capm", x, y, x + side, y + side)
+    drawing.rect("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
     position = x + 0.4
     while position + 0.2 <= x + side - 0.4 + 1e-6:
         other = y + 0.4
         while other + 0.2 <= y + side - 0.4 + 1e-6:
-            rect("via3", position, other, position + 0.2, other + 0.2)
+            drawing.rect("via3", position, other, position + 0.2, other + 0.2)
             other += 0.4
         position += 0.4
-    rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    drawing.rect("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
 
 
 # ---------------------------------------------------------------- NMOS ring
 NX, NY = 42.1, 35.0
 ring(0, 0, NX, NY, "p")
 ring_metal(0, NX, -TAP / 2)
-label("gnd", 1.0, -TAP / 2)
+drawing.label("met1", "gnd", 1.0, -TAP / 2)
 
 # core row, dummy ns m2a m2b m1 m2c m2d dummy, with m2 centred on m1
 CORE_Y, CORE_L, CORE_W = 2.0, 8.0, 4.0
@@ -232,18 +193,18 @@ xss = mos(21.17, AUX_Y, 0.42, 1.0, "n")
 xsd = mos(23.0, AUX_Y, 0.42, 4.0, "n")
 
 # vcasn gate: short bar over nc and cr, tall bar over the stack
-rect("poly", 7.2, AUX_Y, triode_x[0] - 0.3, AUX_Y + 2.0)
-rect("poly", triode_x[0] - 0.3, AUX_Y, triode_x[4] + 0.42 + 0.3, AUX_Y + 20.0)
-rect("poly", triode_x[0] - 0.3, AUX_Y, triode_x[5] + 0.42 + 0.3, AUX_Y + 16.0)
+drawing.rect("poly", 7.2, AUX_Y, triode_x[0] - 0.3, AUX_Y + 2.0)
+drawing.rect("poly", triode_x[0] - 0.3, AUX_Y, triode_x[4] + 0.42 + 0.3, AUX_Y + 20.0)
+drawing.rect("poly", triode_x[0] - 0.3, AUX_Y, triode_x[5] + 0.42 + 0.3, AUX_Y + 16.0)
 vcasn_gate = (7.5, AUX_Y + 1.0)
-poly_contact(*vcasn_gate)
+drawing.poly_contact(*vcasn_gate)
 # start-up gates
-rect("poly", 20.87, AUX_Y, 22.3, AUX_Y + 1.0)
+drawing.rect("poly", 20.87, AUX_Y, 22.3, AUX_Y + 1.0)
 kick_gate = (22.085, AUX_Y + 0.5)
-poly_contact(*kick_gate)
-rect("poly", 22.7, AUX_Y, 24.2, AUX_Y + 4.0)
+drawing.poly_contact(*kick_gate)
+drawing.rect("poly", 22.7, AUX_Y, 24.2, AUX_Y + 4.0)
 detector_gate = (23.905, AUX_Y + 2.0)
-poly_contact(*detector_gate)
+drawing.poly_contact(*detector_gate)
 
 # sink_tail: ns drain up to nc source
 wire("li", ns["top"], (ns["top"][0], nc["bottom"][1]))
@@ -273,13 +234,13 @@ stack(xss["top"][0], PGATE_Y, "met1", "met2")
 wire("li", detector_gate, (detector_gate[0], NGATE_Y))
 stack(detector_gate[0], NGATE_Y, "li", "met1")
 wire("li", (m1["top"][0], NGATE_Y), (detector_gate[0], NGATE_Y), width=0.33)
-rect("li", xsd["top"][0], xsd["top"][1] - 0.085, NX + 0.1, xsd["top"][1] + 0.085)
+drawing.rect("li", xsd["top"][0], xsd["top"][1] - 0.085, NX + 0.1, xsd["top"][1] + 0.085)
 # substrate tap beside the start-up devices, which lie over 15 um from the ring
-rect("tap", 25.0, 16.4, 25.41, 18.4)
-rect("psdm", 24.875, 16.275, 25.535, 18.525)
+drawing.rect("tap", 25.0, 16.4, 25.41, 18.4)
+drawing.rect("psdm", 24.875, 16.275, 25.535, 18.525)
 for index in range(5):
-    square("licon", 25.205, 16.62 + index * 0.38, CUT)
-rect("li", 25.12, 16.455, 25.29, 18.23)
+    drawing.square("licon", 25.205, 16.62 + index * 0.38, CUT)
+drawing.rect("li", 25.12, 16.455, 25.29, 18.23)
 KICK_X, KICK_Y = 22.6, 13.415
 wire("li", kick_gate, (kick_gate[0], KICK_Y), (xsd["bottom"][0], KICK_Y), xsd["bottom"])
 stack(KICK_X, KICK_Y, "li", "met2")
@@ -288,20 +249,20 @@ stack(KICK_X, KICK_Y, "li", "met2")
 wire("met1", (m2a["top"][0], PGATE_Y), (m2d["top"][0], PGATE_Y), width=0.3)
 wire("met1", (ngate_tab[0], NGATE_Y), (detector_gate[0], NGATE_Y), width=0.3)
 wire("met1", (m2a["bottom"][0], DEGEN_Y), (m2d["bottom"][0], DEGEN_Y), width=0.3)
-label("degen", m2d["bottom"][0], DEGEN_Y)
+drawing.label("met1", "degen", m2d["bottom"][0], DEGEN_Y)
 
 # amp_sink: nc drain to the left edge
 AMP_SINK_Y = 16.8
 wire("li", nc["top"], (nc["top"][0], AMP_SINK_Y))
 stack(nc["top"][0], AMP_SINK_Y, "li", "met1")
 wire("met1", (nc["top"][0], AMP_SINK_Y), (-1.2, AMP_SINK_Y), width=0.3)
-label("amp_sink", -1.0, AMP_SINK_Y)
+drawing.label("met1", "amp_sink", -1.0, AMP_SINK_Y)
 
 # ---------------------------------------------------------------- PMOS ring
 PX, PY0, PY1 = 18.1, 37.79, 64.6
 ring(0, PY0, PX, PY1, "n")
 ring_metal(0, PX, PY1 + TAP / 2)
-label("vin", 1.0, PY1 + TAP / 2)
+drawing.label("met1", "vin", 1.0, PY1 + TAP / 2)
 
 # mirror row, dummy pb1 pa m3 m4 pc pb2 dummy
 ROW_Y, ROW_L, ROW_W = 40.79, 20.0, 1.0
@@ -312,17 +273,17 @@ pb1, pa, m3, m4, pc, pb2 = mirror[1:7]
 # leaker xsl above the row, whose source pad collects the row's sources
 LEAKER_Y = 62.9
 xsl = mos(2.5, LEAKER_Y, 10.0, 0.5, "p")
-rect("poly", 1.5, LEAKER_Y, 12.8, LEAKER_Y + 0.5)
+drawing.rect("poly", 1.5, LEAKER_Y, 12.8, LEAKER_Y + 0.5)
 leaker_gate = (1.85, LEAKER_Y + 0.25)
-poly_contact(*leaker_gate)
-rect("li", -0.1, xsl["bottom"][1] - 0.085, leaker_gate[0] + 0.165, leaker_gate[1] + 0.165)
-rect("li", -0.1, xsl["bottom"][1] - 0.085, xsl["bottom"][0], xsl["bottom"][1] + 0.085)
+drawing.poly_contact(*leaker_gate)
+drawing.rect("li", -0.1, xsl["bottom"][1] - 0.085, leaker_gate[0] + 0.165, leaker_gate[1] + 0.165)
+drawing.rect("li", -0.1, xsl["bottom"][1] - 0.085, xsl["bottom"][0], xsl["bottom"][1] + 0.085)
 for pads in (pb1, pa, m3, m4, pc):
     wire("li", pads["top"], (pads["top"][0], xsl["bottom"][1]))
 # the right dummy rises to the ring along its gate contact
 tie_x = mirror_x[-1] + ROW_W + 0.775
 for centre in (mirror[-1]["bottom"][1], mirror[-1]["top"][1]):
-    rect("li", mirror[-1]["top"][0], centre - 0.085, tie_x, centre + 0.085)
+    drawing.rect("li", mirror[-1]["top"][0], centre - 0.085, tie_x, centre + 0.085)
 wire("li", (tie_x, mirror[-1]["bottom"][1]), (tie_x, PY1 + 0.1))
 
 # buffer_half below the row, pgate from the tab to the diode m4
@@ -355,17 +316,17 @@ AMP_SOURCE_Y, VCASN_PORT_Y = 36.3, 36.8
 wire("met2", (pa["bottom"][0], DROP_Y), (pa["bottom"][0], AMP_SOURCE_Y), width=0.3)
 stack(pa["bottom"][0], AMP_SOURCE_Y, "met1", "met2")
 wire("met1", (pa["bottom"][0], AMP_SOURCE_Y), (-1.2, AMP_SOURCE_Y), width=0.3)
-label("amp_source", -1.0, AMP_SOURCE_Y)
+drawing.label("met1", "amp_source", -1.0, AMP_SOURCE_Y)
 stack(pc["bottom"][0], VCASN_PORT_Y, "met1", "met2")
 wire("met1", (pc["bottom"][0], VCASN_PORT_Y), (-1.2, VCASN_PORT_Y), width=0.3)
-label("vcasn", -1.0, VCASN_PORT_Y)
+drawing.label("met1", "vcasn", -1.0, VCASN_PORT_Y)
 
 # buffer_source: pb2 drain above the row to the left edge
 BUFFER_Y = 61.6
 wire("li", pb2["top"], (pb2["top"][0], BUFFER_Y))
 stack(pb2["top"][0], BUFFER_Y, "li", "met1")
 wire("met1", (pb2["top"][0], BUFFER_Y), (-1.2, BUFFER_Y), width=0.3)
-label("buffer_source", -1.0, BUFFER_Y)
+drawing.label("met1", "buffer_source", -1.0, BUFFER_Y)
 
 # kick from the leaker's drain, down beside the ring to the start-up devices
 LEAKER_DRAIN_X, KICK_TOP_Y, KICK_CHANNEL_X, KICK_JOG_Y = 12.2, 64.1, 19.7, 32.0
@@ -379,10 +340,10 @@ wire("met2", (LEAKER_DRAIN_X, KICK_TOP_Y), (KICK_CHANNEL_X, KICK_TOP_Y), (KICK_C
 MIM_X, MIM_Y = 24.5, 26.0
 mim(MIM_X, MIM_Y, 5.0)
 stack(KICK_X, MIM_Y + 2.5, "met2", "met3")
-rect("met3", KICK_X - 0.25, MIM_Y + 2.25, MIM_X - 0.2, MIM_Y + 2.75)
+drawing.rect("met3", KICK_X - 0.25, MIM_Y + 2.25, MIM_X - 0.2, MIM_Y + 2.75)
 VIN_CHANNEL_X = 18.0
-rect("met4", VIN_CHANNEL_X - 0.3, MIM_Y + 2.2, MIM_X + 0.5, MIM_Y + 2.8)
-rect("met4", VIN_CHANNEL_X - 0.3, MIM_Y + 2.2, VIN_CHANNEL_X + 0.3, PY1 + TAP / 2 + 0.2)
+drawing.rect("met4", VIN_CHANNEL_X - 0.3, MIM_Y + 2.2, MIM_X + 0.5, MIM_Y + 2.8)
+drawing.rect("met4", VIN_CHANNEL_X - 0.3, MIM_Y + 2.2, VIN_CHANNEL_X + 0.3, PY1 + TAP / 2 + 0.2)
 stack(VIN_CHANNEL_X, PY1 + TAP / 2, "met1", "met4")
 
 # ---------------------------------------------------------------- resistor
@@ -393,12 +354,10 @@ heads = [resistor(RES_X - index * RES_PITCH, RES_Y, SEGMENT_L) for index in rang
 for index in range(SEGMENTS - 1):
     end = 1 if index % 2 == 0 else 0
     (x1, y), (x2, _) = heads[index][end], heads[index + 1][end]
-    rect("li", x2, y - 1.08, x1, y + 1.08)
-bank = db.Box(nm(RES_X - (SEGMENTS - 1) * RES_PITCH), nm(RES_Y - 0.08), nm(RES_X + 0.69),
-              nm(RES_Y + 4.0 + SEGMENT_L + 0.08))
-shapes["urpm"].insert(bank.enlarged(nm(0.29), nm(0.2)))
-shapes["psdm"].insert(bank.enlarged(nm(0.11)))
-shapes["npc"].insert(bank.enlarged(nm(0.095)))
+    drawing.rect("li", x2, y - 1.08, x1, y + 1.08)
+bank = (RES_X - (SEGMENTS - 1) * RES_PITCH, RES_Y - 0.08, RES_X + 0.69, RES_Y + 4.0 + SEGMENT_L + 0.08)
+for layer, beyond_x, beyond_y in (("urpm", 0.29, 0.2), ("psdm", 0.11, 0.11), ("npc", 0.095, 0.095)):
+    drawing.rect(layer, bank[0] - beyond_x, bank[1] - beyond_y, bank[2] + beyond_x, bank[3] + beyond_y)
 # degen rises on met2 from the core row's bus
 degen_x, degen_y = heads[0][0]
 head_metal(degen_x, degen_y)
@@ -411,23 +370,24 @@ gnd_x, gnd_y = heads[-1][0]
 wire("li", (gnd_x, gnd_y - 1.0), (gnd_x, NY + 0.1))
 
 # ---------------------------------------------------------------- implants and markers
-shapes["nsdm"] += ndiff.sized(nm(0.125)).sized(nm(0.2)).sized(nm(-0.2))
-shapes["psdm"] += pdiff.sized(nm(0.125)).sized(nm(0.2)).sized(nm(-0.2))
-shapes["hvntm"] += ndiff.sized(nm(0.185)).sized(nm(0.4)).sized(nm(-0.4))
-shapes["npc"] = shapes["npc"].merged().sized(nm(0.15)).sized(nm(-0.15))
+# n devices lie outside the well, p devices inside it
+well = drawing.region("nwell")
+ndiff, pdiff = drawing.region("diff") - well, drawing.region("diff") & well
+for layer, diff, beyond, gap in (("nsdm", ndiff, IMPLANT, 0.4), ("psdm", pdiff, IMPLANT, 0.4),
+                                 ("hvntm", ndiff, TIP_IMPLANT, 0.8)):
+    grown = diff.sized(units(beyond)).sized(units(gap / 2)).sized(-units(gap / 2))
+    drawing.replace(layer, drawing.region(layer) + grown)
+drawing.replace("npc", drawing.region("npc").merged().sized(units(0.15)).sized(-units(0.15)))
 # thick oxide over both rings, not over the resistor
-for ring_box in (db.Box(nm(-TAP), nm(-TAP), nm(NX + TAP), nm(NY + TAP)), shapes["nwell"].bbox()):
-    shapes["hvi"].insert(ring_box.enlarged(nm(0.6)))
-shapes["hvi"] = shapes["hvi"].merged().sized(nm(0.4)).sized(nm(-0.4))
+well_box = well.bbox().to_dtype(drawing.layout.dbu)
+for x1, y1, x2, y2 in ((-TAP, -TAP, NX + TAP, NY + TAP),
+                       (well_box.left, well_box.bottom, well_box.right, well_box.top)):
+    drawing.rect("hvi", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+drawing.replace("hvi", drawing.region("hvi").merged().sized(units(0.4)).sized(-units(0.4)))
 
 # ---------------------------------------------------------------- write
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("krest_bias")
-for name, region in shapes.items():
-    top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
-for text, x, y in labels:
-    top.shapes(layout.layer(*LABEL)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
-print(f"wrote {sys.argv[1]}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+# every layer as merged polygons
+for layer in kit.LAYERS:
+    if not layer.endswith("_label"):
+        drawing.replace(layer, drawing.region(layer).merged())
+drawing.write(sys.argv[1])

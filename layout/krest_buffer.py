@@ -1,111 +1,43 @@
 # Pass-gate buffer layout
 
 # Run as: $PYTHON_EXE layout/krest_buffer.py build/gds/krest_buffer.gds
-import os
 import sys
 
-import klayout.db as db
-
-# kit layers, GDS layer and datatype
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-}
+import kit
+from kit import (CUT, CUT_PITCH, HV_MARKER, IMPLANT, IMPLANT_SPACE, MCON_PITCH, TAP, TIP_IMPLANT,
+                 TIP_IMPLANT_SPACE, VIA1, VIA1_PITCH, VIA2, VIA2_PITCH, WELL_OVER_TAP, WELL_SPACE)
 
 # rules used, um
-GRID = 0.005
 STRIPE = 0.29            # source or drain stripe between gates
-CUT = 0.17               # licon and mcon
-CUT_PITCH = 0.34
-MCON_PITCH = 0.36
-VIA1 = 0.15
-VIA1_PITCH = 0.32
-VIA2 = 0.2
-VIA2_PITCH = 0.43
 CONTACT_MARGIN = 0.2     # diff edge to first licon
 HEAD_LOW = -0.485        # gate head bar, below the diff edge
 HEAD_HIGH = -0.155
 POLY_END = 0.2           # poly beyond diff on the far side
-TAP = 0.29               # guard ring tap
-WELL_OVER_TAP = 0.33     # HV n-well around its n-tap
-WELL_SPACE = 2.0         # between HV n-wells on different nets
-IMPLANT = 0.125          # nsdm or psdm around diff and tap
-TIP_IMPLANT = 0.185      # hvntm around n diff
-HV_MARKER = 0.3          # hvi beyond everything
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("krest_buffer")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(index[layer]).insert(box)
-
-
-def label(layer, text, x, y):
-    top.shapes(index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
-
-
-placed = {}
-
-
-def clear(layer, x, y, pitch):
-    """Whether a new cut keeps its spacing from the cuts already placed on its layer."""
-    bucket = placed.setdefault(layer, {})
-    key = (int(x // 2), int(y // 2))
-    for i in (-1, 0, 1):
-        for j in (-1, 0, 1):
-            for u, v in bucket.get((key[0] + i, key[1] + j), []):
-                if abs(u - x) < pitch - 1e-6 and abs(v - y) < pitch - 1e-6:
-                    return False
-    bucket.setdefault(key, []).append((x, y))
-    return True
-
-
-def cuts(layer, size, pitch, x1, y1, x2, y2):
-    """A centred array of square cuts inside the box.
-
-    A cut too near one already placed is left out, because stripes of one net from two rows
-    may cross a track side by side.
-    """
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
-    bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            if clear(layer, x, y, pitch):
-                rect(layer, x, y, x + size, y + size)
+drawing = kit.Drawing("krest_buffer")
 
 
 def via1(x1, y1, x2, y2):
     """Via1 cuts in the box, with met1 and met2 around them."""
-    rect("met1", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-    rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-    cuts("via1", VIA1, VIA1_PITCH, x1, y1, x2, y2)
+    drawing.rect("met1", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    drawing.rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    drawing.cuts("via1", VIA1, VIA1_PITCH, x1, y1, x2, y2)
 
 
 def via2(x1, y1, x2, y2):
     """Via2 cuts in the box, with met2 and met3 around them."""
-    rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
-    rect("met3", x1 - 0.065, y1 - 0.065, x2 + 0.065, y2 + 0.065)
-    cuts("via2", VIA2, VIA2_PITCH, x1, y1, x2, y2)
+    drawing.rect("met2", x1 - 0.085, y1 - 0.085, x2 + 0.085, y2 + 0.085)
+    drawing.rect("met3", x1 - 0.065, y1 - 0.065, x2 + 0.065, y2 + 0.065)
+    drawing.cuts("via2", VIA2, VIA2_PITCH, x1, y1, x2, y2)
 
 
 def band(x1, x2, track):
-    """Via1 where a met1 stripe from x1 to x2 crosses a met2 track (y1, y2)."""
-    cuts("via1", VIA1, VIA1_PITCH, x1 + 0.07, track[0] + 0.085, x2 - 0.07, track[1] - 0.085)
+    """Via1 where a met1 stripe from x1 to x2 crosses a met2 track (y1, y2).
+
+    Stripes of one net from two rows may cross a track side by side, where the kit's cut array
+    leaves out the cuts too near those already placed.
+    """
+    drawing.cuts("via1", VIA1, VIA1_PITCH, x1 + 0.07, track[0] + 0.085, x2 - 0.07, track[1] - 0.085)
 
 
 class Island:
@@ -137,7 +69,7 @@ class Island:
         return self.y0 + self.width - local if self.flip else self.y0 + local
 
     def box(self, layer, x1, low, x2, high):
-        rect(layer, x1, self.y(low), x2, self.y(high))
+        drawing.rect(layer, x1, self.y(low), x2, self.y(high))
 
     def dummy(self, number):
         return self.nets[number] == self.nets[number + 1] == self.gates[number][2]
@@ -169,21 +101,22 @@ class Island:
             self.bars.setdefault(net, []).append((low, high))
             self.box("li", low, HEAD_LOW, high, HEAD_HIGH)
             self.box("met1", low, HEAD_LOW, high, HEAD_HIGH)
-            cuts("mcon", CUT, MCON_PITCH, low + 0.03, self.head[0], high - 0.03, self.head[1])
+            drawing.cuts("mcon", CUT, MCON_PITCH, low + 0.03, self.head[0], high - 0.03, self.head[1])
         # stripes: licon, li, mcon, met1
         for number, ((x1, x2), net) in enumerate(zip(self.stripes, self.nets)):
             centre = (x1 + x2) / 2
-            cuts("licon", CUT, CUT_PITCH, centre - 0.085, self.y(CONTACT_MARGIN),
-                 centre + 0.085, self.y(width - CONTACT_MARGIN))
+            drawing.cuts("licon", CUT, CUT_PITCH, centre - 0.085, self.y(CONTACT_MARGIN),
+                         centre + 0.085, self.y(width - CONTACT_MARGIN))
             low = HEAD_LOW if number in joined else CONTACT_MARGIN - 0.065
             self.box("li", centre - 0.085, low, centre + 0.085, width - CONTACT_MARGIN + 0.065)
             self.box("met1", x1, CONTACT_MARGIN - 0.065, x2, width - CONTACT_MARGIN + 0.065)
             self.box("met1", centre - 0.085, low, centre + 0.085, CONTACT_MARGIN)
-            cuts("mcon", CUT, MCON_PITCH, centre - 0.085, self.strap[0] + 0.03, centre + 0.085, self.strap[1] - 0.03)
+            drawing.cuts("mcon", CUT, MCON_PITCH, centre - 0.085, self.strap[0] + 0.03, centre + 0.085,
+                         self.strap[1] - 0.03)
         # gates, heads and dummy ties
         for number, (x1, x2, _) in enumerate(self.gates):
             self.box("poly", x1, HEAD_LOW, x2, width + POLY_END)
-            cuts("licon", CUT, CUT_PITCH, x1 + 0.12, self.head[0] + 0.08, x2 - 0.12, self.head[1] - 0.08)
+            drawing.cuts("licon", CUT, CUT_PITCH, x1 + 0.12, self.head[0] + 0.08, x2 - 0.12, self.head[1] - 0.08)
             if self.dummy(number):
                 left, right = sum(self.stripes[number]) / 2, sum(self.stripes[number + 1]) / 2
                 for centre in (left, right):
@@ -198,9 +131,9 @@ class Island:
         """Carry every stripe of net in met1 to a met2 track (y1, y2) beyond the diffusion."""
         for x1, x2 in self.stripes_of(net):
             if track[0] > self.strap[1]:
-                rect("met1", x1, self.strap[1] - 0.1, x2, track[1])
+                drawing.rect("met1", x1, self.strap[1] - 0.1, x2, track[1])
             else:
-                rect("met1", x1, track[0], x2, self.strap[0] + 0.1)
+                drawing.rect("met1", x1, track[0], x2, self.strap[0] + 0.1)
             band(x1, x2, track)
 
 
@@ -231,17 +164,17 @@ def ring(corners, kind):
             y1, y2 = ya - sign * grow_a, yb + sign * grow_b
             x1, x2 = (xa, xa + TAP) if sign > 0 else (xa - TAP, xa)
             along = (x1 + 0.06, min(y1, y2) + 0.5, x2 - 0.06, max(y1, y2) - 0.5)
-        rect("tap", x1, y1, x2, y2)
-        rect("met1", x1, y1, x2, y2)
-        rect("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
-        rect("li", min(x1, x2) + 0.06, min(y1, y2) + 0.06, max(x1, x2) - 0.06, max(y1, y2) - 0.06)
-        cuts("licon", CUT, CUT_PITCH, *along)
-        cuts("mcon", CUT, MCON_PITCH, *along)
+        drawing.rect("tap", x1, y1, x2, y2)
+        drawing.rect("met1", x1, y1, x2, y2)
+        drawing.rect("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        drawing.rect("li", min(x1, x2) + 0.06, min(y1, y2) + 0.06, max(x1, x2) - 0.06, max(y1, y2) - 0.06)
+        drawing.cuts("licon", CUT, CUT_PITCH, *along)
+        drawing.cuts("mcon", CUT, MCON_PITCH, *along)
     xs, ys = [x for x, _ in corners], [y for _, y in corners]
     outer = (min(xs) - TAP, min(ys) - TAP, max(xs) + TAP, max(ys) + TAP)
     if kind == "n":
-        rect("nwell", outer[0] - WELL_OVER_TAP, outer[1] - WELL_OVER_TAP,
-             outer[2] + WELL_OVER_TAP, outer[3] + WELL_OVER_TAP)
+        drawing.rect("nwell", outer[0] - WELL_OVER_TAP, outer[1] - WELL_OVER_TAP,
+                     outer[2] + WELL_OVER_TAP, outer[3] + WELL_OVER_TAP)
     return outer
 
 
@@ -259,7 +192,7 @@ def tracks(start, names, widths, gap=0.3):
 
 
 def horizontal(track, x1, x2):
-    rect("met2", x1, track[0], x2, track[1])
+    drawing.rect("met2", x1, track[0], x2, track[1])
 
 
 print("krest_buffer: placing the n rows")
@@ -341,17 +274,17 @@ horizontal(shared["pbias"], pbias_trunk[0], bias_row.stripes_of("pbias")[-1][1])
 via2(pbias_trunk[0] + 0.1, shared["pbias"][0] + 0.1, pbias_trunk[1] - 0.1, shared["pbias"][1] - 0.1)
 bar = pull_up.bars["pbias"][0]
 via1(bar[0] + 0.1, pull_up.head[0] + 0.09, bar[0] + 0.6, pull_up.head[1] - 0.09)
-rect("met2", pbias_trunk[0], pull_up.head[0] - 0.04, bar[0] + 0.7, pull_up.head[1] + 0.04)
+drawing.rect("met2", pbias_trunk[0], pull_up.head[0] - 0.04, bar[0] + 0.7, pull_up.head[1] + 0.04)
 via2(pbias_trunk[0] + 0.1, pull_up.head[0], pbias_trunk[1] - 0.1, pull_up.head[1])
-rect("met3", pbias_trunk[0], shared["pbias"][0], pbias_trunk[1], pull_up.head[1] + 0.1)
+drawing.rect("met3", pbias_trunk[0], shared["pbias"][0], pbias_trunk[1], pull_up.head[1] + 0.1)
 
 # bias inputs: head bars out to the west edge; buffer_source also runs on to the sink xns
 for island, net in ((sense_row, "sense_buffer"), (bias_row, "buffer_source")):
     bar = island.bars[net][0]
     via1(bar[0] + 0.1, island.head[0] + 0.09, bar[0] + 0.6, island.head[1] - 0.09)
-    rect("met2", west, island.head[0] - 0.04, bar[0] + 0.7, island.head[1] + 0.04)
-rect("met1", bias_row.bars["buffer_source"][0][1] - 0.1, bias_row.head[0],
-     diode_row.bars["buffer_source"][0][0] + 0.1, bias_row.head[1])
+    drawing.rect("met2", west, island.head[0] - 0.04, bar[0] + 0.7, island.head[1] + 0.04)
+drawing.rect("met1", bias_row.bars["buffer_source"][0][1] - 0.1, bias_row.head[0],
+             diode_row.bars["buffer_source"][0][0] + 0.1, bias_row.head[1])
 
 # x: both shunt heads and the follower's x track on one short met2 link
 bar = diode_row.bars["x"][0]
@@ -359,8 +292,8 @@ link = (bar[0] + 0.05, bar[1] - 0.05)
 via1(link[0] + 0.085, diode_row.head[0] + 0.09, link[1] - 0.085, diode_row.head[1] - 0.09)
 bar = pull_down.bars["x"][0]
 via1(bar[0] + 0.02, pull_down.head[0] + 0.09, bar[1] - 0.02, pull_down.head[1] - 0.09)
-rect("met2", link[0], diode_row.head[0] + 0.005, link[1], pull_down.head[1] - 0.005)
-rect("met2", link[0], pull_down.head[0] + 0.005, bar[1] + 0.065, pull_down.head[1] - 0.005)
+drawing.rect("met2", link[0], diode_row.head[0] + 0.005, link[1], pull_down.head[1] - 0.005)
+drawing.rect("met2", link[0], pull_down.head[0] + 0.005, bar[1] + 0.065, pull_down.head[1] - 0.005)
 horizontal(follower_tracks["x"], follower.stripes_of("x")[0][0], link[1])
 follower.to_track("x", follower_tracks["x"])
 
@@ -374,7 +307,7 @@ pull_up.to_track("gate", pull_up_tracks["gate"])
 horizontal(pull_down_gate, pull_down.stripes_of("gate")[0][0], gate_trunk[1])
 for track in (pull_up_tracks["gate"], pull_down_gate):
     via2(gate_trunk[0] + 0.1, track[0] + 0.1, gate_trunk[1] - 0.1, track[1] - 0.1)
-rect("met3", gate_trunk[0], pull_down_gate[0] - 0.2, gate_trunk[1], pull_up_tracks["gate"][1] + 0.2)
+drawing.rect("met3", gate_trunk[0], pull_down_gate[0] - 0.2, gate_trunk[1], pull_up_tracks["gate"][1] + 0.2)
 
 # vin: track to its ring on both sides, and out to the west edge
 pull_up.to_track("vin", pull_up_tracks["vin"])
@@ -387,28 +320,21 @@ upper = follower_ring[3] + WELL_OVER_TAP + 0.3
 bar = follower.bars["amp_out"][0]
 middle = (bar[0] + bar[1]) / 2
 via1(middle - 0.4, follower.head[0] + 0.09, middle + 0.4, follower.head[1] - 0.09)
-rect("met2", middle - 0.5, follower.head[0] + 0.005, middle + 0.5, upper)
+drawing.rect("met2", middle - 0.5, follower.head[0] + 0.005, middle + 0.5, upper)
 
 print("krest_buffer: markers and ports")
-extent = top.dbbox()
-rect("hvi", extent.left - HV_MARKER, extent.bottom - HV_MARKER, extent.right + HV_MARKER, extent.top + HV_MARKER)
-label("met2", "vin", west + 0.2, sum(pull_up_tracks["vin"]) / 2)
-label("met1", "gnd", right_edge / 2, -TAP / 2)
-label("met2", "sense_buffer", west + 0.2, sum(sense_row.head) / 2)
-label("met2", "buffer_source", west + 0.2, sum(bias_row.head) / 2)
-label("met2", "amp_out", middle, upper - 0.2)
-label("met3", "gate", sum(gate_trunk) / 2, sum(pull_up_tracks["gate"]) / 2)
+extent = drawing.top.dbbox()
+drawing.rect("hvi", extent.left - HV_MARKER, extent.bottom - HV_MARKER, extent.right + HV_MARKER,
+             extent.top + HV_MARKER)
+drawing.label("met2", "vin", west + 0.2, sum(pull_up_tracks["vin"]) / 2)
+drawing.label("met1", "gnd", right_edge / 2, -TAP / 2)
+drawing.label("met2", "sense_buffer", west + 0.2, sum(sense_row.head) / 2)
+drawing.label("met2", "buffer_source", west + 0.2, sum(bias_row.head) / 2)
+drawing.label("met2", "amp_out", middle, upper - 0.2)
+drawing.label("met3", "gate", sum(gate_trunk) / 2, sum(pull_up_tracks["gate"]) / 2)
 
 # implants and tip implant merged where their gaps are under the spacing rule
-for name, gap in (("nsdm", 0.38), ("psdm", 0.38), ("hvntm", 0.7)):
-    region = db.Region(top.shapes(index[name])).merged()
-    step = int(gap / 2 / layout.dbu) + 1
-    region = region.sized(step).sized(-step)
-    top.shapes(index[name]).clear()
-    top.shapes(index[name]).insert(region)
+for name, gap in (("nsdm", IMPLANT_SPACE), ("psdm", IMPLANT_SPACE), ("hvntm", TIP_IMPLANT_SPACE)):
+    drawing.fill_gaps(name, gap)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/krest_buffer.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
-extent = top.dbbox()
-print(f"krest_buffer: {extent.width():.2f} x {extent.height():.2f} um, written to {output}")
+drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/krest_buffer.gds")

@@ -13,15 +13,10 @@ iload vout 0 {iload}
 cload vout esr_node 1u
 resr esr_node 0 {esr}
 
-* guess the divider and the pass gate, because res_xhigh_po has false
-* operating points of kilovolts that a poor first guess can fall into
+* guess the divider's labelled inner nets and the pass gate, because res_xhigh_po
+* has false operating points of kilovolts that a poor first guess can fall into
 .nodeset v(vout)=1.8 v(xdut.xcore.fb)=1.2 v(xdut.gate)={low - 0.9} v(xdut.xcore.amp_out)={low - 2.0} v(xdut.xcore.xamp.damp)={low - 1.2}
-+ v(xdut.xcore.xdivider.xr1.t1)=1.8 v(xdut.xcore.xdivider.xr1.t2)=1.5
-+ v(xdut.xcore.xdivider.xr2.t1)=1.5 v(xdut.xcore.xdivider.xr2.t2)=1.2
-+ v(xdut.xcore.xdivider.xr3.t1)=1.2 v(xdut.xcore.xdivider.xr3.t2)=0.9
-+ v(xdut.xcore.xdivider.xr4.t1)=0.9 v(xdut.xcore.xdivider.xr4.t2)=0.6
-+ v(xdut.xcore.xdivider.xr5.t1)=0.6 v(xdut.xcore.xdivider.xr5.t2)=0.3
-+ v(xdut.xcore.xdivider.xr6.t1)=0.3 v(xdut.xcore.xdivider.xr6.t2)=0
++ v(xdut.xcore.xdivider.u1)=1.5 v(xdut.xcore.xdivider.l1)=0.9 v(xdut.xcore.xdivider.l2)=0.6 v(xdut.xcore.xdivider.l3)=0.3
 
 .save v(vin) v(vout)
 
