@@ -5,19 +5,34 @@ PYTHON_EXE ?= python3
 CONFIG = signoff/krest_idle.toml
 SIM = signoff sim $(CONFIG)
 CURVES = signoff sim datasheet/curves.toml
-DRAWN = krest_amp krest_bias krest_buffer krest_divider
+LEAVES = krest_amp krest_bias krest_buffer krest_divider krest_pass
+DRAWN = $(LEAVES) krest_idle
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
+MERGED = build/extracted/krest_pass.merged.spice build/extracted/krest_idle.merged.spice
 
 .PHONY: setup layout pictures run test signoff datasheet rows ramp-10ms gain-corners floor-slow crossings
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# drawn blocks, from their klayout.db scripts
-layout: $(LAYOUTS)
+# drawn blocks and the macro, from their klayout.db scripts
+layout: $(LAYOUTS) $(MERGED)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
+
+build/gds/krest_idle.gds: $(LEAVES:%=build/gds/%.gds)
+
+# Magic's extractions of the pass and the macro with their parallel fingers merged, which the
+# configurations simulate in place of the 2000 separate pass fingers
+EXTRACT = signoff extract --to build/extracted/magic --out build/extracted/logs
+build/extracted/krest_pass.merged.spice: build/gds/krest_pass.gds cells/krest_pass.spice layout/merge_fingers.py
+	$(EXTRACT) signoff/krest_pass.toml krest_pass
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/krest_pass.spice $@
+
+build/extracted/krest_idle.merged.spice: build/gds/krest_idle.gds $(LEAVES:%=cells/%.spice) cells/krest_idle.spice layout/merge_fingers.py
+	$(EXTRACT) signoff/krest_idle_macro.toml krest_idle -D macro_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/krest_idle.spice $@
 
 # layout pictures for the documents, committed with this target as their generator
 pictures: $(LAYOUTS)
@@ -36,7 +51,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml signoff/krest_divider.toml $(CONFIG); do signoff run $$configuration || exit 1; done
+	for configuration in signoff/krest_amp.toml signoff/krest_bias.toml signoff/krest_buffer.toml signoff/krest_divider.toml signoff/krest_pass.toml signoff/krest_idle_macro.toml $(CONFIG); do signoff run $$configuration || exit 1; done
 
 # datasheet curves, each plot naming its run; the PNGs in doc/ are committed with this target as their generator
 datasheet: setup layout

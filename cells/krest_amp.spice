@@ -49,10 +49,11 @@ xcc fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * as amp_out does, so that line steps leave Cd's voltage alone.
 * sense_amp receiver, 50 uA at full load
 xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
-* follower tail, sense_amp / 100, clamped at one bias unit so that a
+* follower tail, sense_amp / 54, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
-* below about 4 mA of load the ratio sets the light-load margin
-xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=7.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* below about 2 mA of load the ratio sets the light-load margin, and it
+* was raised from / 100 when the drawn pass gave less sense current there
+xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=7.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut
 xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

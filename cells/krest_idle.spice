@@ -8,17 +8,6 @@ xamp vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
 xbuffer vin gnd amp_out buffer_out sense_buffer buffer_source krest_buffer
 xpass vin gate pass_drain sense_buffer sense_amp krest_pass
 xdivider vout fb gnd krest_divider
-
-* wire loads
-* The gate and fb loads are those expected once the pass and divider are
-* drawn: a route across 8 mm of pass fingers, and the divider's poly over
-* the substrate with its route to the amplifier.
-cw_amp_out amp_out gnd 10f
-cw_gate gate gnd 500f
-cw_fb fb gnd 200f
-cw_sense_amp sense_amp gnd 20f
-cw_sense_buffer sense_buffer gnd 20f
-cw_vcasn vcasn gnd 20f
 .ends krest_idle_core
 
 * regulator as delivered, loops closed

@@ -1,17 +1,22 @@
 * Pass device and sense devices
 
+* Every finger is 4 um wide at L = 0.55 um, in the middle of the kit's 3 to
+* 7 um and 0.5 to 0.6 um bins, so that pass and sense sit in one bin and their
+* ratio takes no error from the binning. At L = 0.5 um this narrow bin leaked
+* 368 nA at the fast corner with the gate at the buffer's highest level, more
+* than the divider draws, and held the output high at no load. Junction areas
+* are per finger as drawn.
+* The copies of an m share one mismatch draw here, while the extracted array
+* has one draw for each finger.
+
 .subckt krest_pass vin gate vout sense_buffer sense_amp
-* pass, 8 x 1000/0.5, 50 mA at ss 0 C 3.0 V with its gate near 1.65 V
-xp1 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp2 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp3 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp4 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp5 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp6 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp7 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-xp8 vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=0.5 nf=10 ad=290 as=290 pd=1058 ps=1058
-* sense for the buffer, 1/1000 of the pass
-xsb sense_buffer gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sense for the amplifier, 1/1000 of the pass
-xsa sense_amp gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pass, 2000 fingers, 8 mm, 50 mA at ss 0 C 3.0 V with its gate near 1.65 V
+xp vout gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 m=2000 ad=0.58 as=0.58 pd=4.29 ps=4.29
+* sense for the buffer, 2 fingers, 1/1000 of the pass
+xsb sense_buffer gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+* sense for the amplifier, 2 fingers, 1/1000 of the pass
+xsa sense_amp gate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+* off dummies beyond the sense drains, gate on vin
+xdb sense_buffer vin vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xda sense_amp vin vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.55 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 .ends krest_pass

@@ -611,3 +611,143 @@ back. In the sign-off run at no load the output peaks 9.5 mV (typical),
 6.8 mV (slow) and 12.6 mV (fast) above its value 1.4 ms after the ramp,
 which lies within 5.2 mV of 1.8 V at every corner, so the start-up
 overshoot row reads 0.70 % at most instead of 0.014 %.
+
+32. Time of the regulation deck
+-------------------------------
+
+The regulation deck held its step to 200 ns over a 7.05 ms transient, and
+one run took 93 s with the drawn amplifier, so the 93 runs of the accuracy
+rows filled most of the sign-off's time. Every reading ends a 200 us dwell,
+so the step is now limited to 1 us. At the three corners without mismatch
+the highest and lowest readings moved by under 0.1 mV, and a run fell to
+19 s (``signoff sim`` of the deck at each corner, before and after).
+
+33. Drawing the pass device
+---------------------------
+
+The pass is 2000 fingers of 4 um and each sense device 2 such fingers, so
+that every finger sits in the middle of one bin of the kit's model. The
+schematic's 100 um fingers and 8 um sense devices sat in different bins,
+which alone gave a sense ratio of 0.81 at 1 mA and 0.96 at 50 mA with the
+drains held at vout (typical corner). The array is 15 rows of fingers at
+0.79 um pitch, the sense group ABBA in the middle of the middle row, each
+sense finger with its own drain and an off dummy beyond it, and a dummy
+at every row's end. Magic's full rules first reported 1177 latch-up
+errors (LU.3, p-diffusion more than 15 um from an n-tap) with a ring
+alone, so an n-tap bar now runs along every row, which raised the row
+pitch from 5 to 6 um. LVS needed the off dummies beside the sense drains
+in the schematic. vin and vout are sized for 0.35 A by the current
+densities of the kit's technology LEF (the script's header lists them);
+the worst met3 strap carries 9.3 mA against 13.6 mA.
+
+34. Sense ratio at the regulator's drain levels
+-----------------------------------------------
+
+The pass's own row holds each sense current to 1/1000 of the pass current
+within 10 %, since the buffer's pull-up, the damping tail, the restoring
+drive and the current limit are all sized on that ratio. With vout at
+1.8 V and each sense drain at its level in the regulator (0.7 to 1.0 V)
+the drawn array reads 0.70 to 0.91: each sense finger carries up to 1.4
+times its share, because its drain sits 0.8 to 1.1 V further from vin than
+the pass's and the short fingers' output conductance turns that into
+current. At L = 0.5 um the figures were 0.27 to 0.88, and with the drains
+held at vout the drawn array gave 1.000 at every corner and load, so the
+error is the circuit's, not the drawing's. The whole circuit is
+simulated with these very currents, and its rows hold. Holding each sense
+drain at vout would need a cascode driven by an amplifier in each
+receiving block. The row stays open in ``signoff/pending``.
+
+35. Off leakage of the narrow fingers
+-------------------------------------
+
+With the pass drawn at L = 0.5 um, the stability bench at the fast corner
+and no load found no loop gain: vout sat at 1.8054 V with the gate at
+4.756 V, the highest level the buffer reaches, 0.24 V below vin, and the
+ground current rose to 1.43 uA. At that gate level, 70 C and the fast
+models, 2000 fingers of 4 x 0.5 um leak 368 nA, more than the 250 nA that
+the divider draws, while the schematic's 100 um fingers leaked 132 nA.
+L = 0.55 um, still in the middle of the bin, leaks 128 nA (0.58 um gave
+97 nA, 0.7 um 42 nA), and the loop keeps its gain at no load. The
+figures come from a scratch deck of 2000 fingers at the fast corner.
+
+36. Light-load margin on the drawn pass
+---------------------------------------
+
+The least margin fell from 51.5 degrees (schematic pass with 0.5 pF of
+expected gate wiring) to 47.4 degrees with the pass drawn at L = 0.5 um,
+and to 41.8 degrees at L = 0.55 um, at the typical corner, 3 uA and
+10 mOhm. Below a few milliamperes the damping follower's tail is
+sense_amp / 100 (note 24), and the drawn pass gives less sense current
+than the schematic did at light load, so the damping fell with it. An
+ideal extra 4 pF or 7 pF across the divider's upper leg gave 43.5 and
+44.5 degrees. The tail's width was then raised on the extracted circuit
+(21 points at 10 mOhm, three corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower tail
+     - Least margin, vout and gate probes
+     - Result
+   * - sense_amp / 71
+     - 45.0 and 44.7 degrees, typical corner, 3 uA
+     - Not adopted
+   * - sense_amp / 58
+     - 49.3 and 47.2 degrees, typical corner, 3 uA
+     - Not adopted
+   * - sense_amp / 50
+     - 54.0 and 52.1 degrees, typical corner, 3 uA; 67.2 at 1 mA, fast
+     - Not adopted, its width sits on a bin edge of the kit
+   * - sense_amp / 43
+     - Operating points failed at 30 uA (typical) and 100 uA (slow)
+     - Not adopted
+   * - sense_amp / 54
+     - 51.1 and 48.3 degrees at all 72 points, typical corner, 3 uA
+     - Adopted
+
+37. Simulating 2000 extracted fingers
+-------------------------------------
+
+Magic extracts every finger of the drawn pass as a device. With the 2040
+devices of the pass, one regulation run at the typical corner took 18 min
+against 93 s for the schematic (both with the 200 ns step of note 32),
+and a stability point 2.6 to 8.4 min against 14 s. The configurations now
+simulate Magic's extraction with each set of parallel fingers (one model,
+w and l, gate, bulk and source and drain pair) merged into one device of
+m fingers by ``layout/merge_fingers.py``, which ``make layout`` runs after
+``signoff extract``. m multiplies a kit device exactly in ngspice: two
+fingers and one device of m = 2 gave the same current to every printed
+digit. The merged device also gets mult = m, which the kit's models divide
+their mismatch by, so that its spread is that of the sum of m fingers.
+Capacitors pass through unchanged, so the wiring that Magic extracted is
+all kept. The pass's own configuration simulates the unmerged extraction.
+
+38. Drawing the divider
+-----------------------
+
+Each unit is one straight bar of 0.69 x 414 um with its ends labelled, in
+the order dummy, L, U, L, L, U, L, dummy, and Magic extracts one device a
+unit with the inner nets named u1, l1, l2 and l3. The benches' nodesets
+named the heads inside each schematic unit (xr1.t1 and so on), which the
+extracted units no longer have, so ngspice ignored them with a warning. The
+nodesets now name the labelled inner nets, and the light-load points gave
+the same figures on both views (96.50 against 96.43 degrees at 100 uA,
+typical corner). The ring's li first left 0.12 um gaps at its corners
+(li.3), and a row of 30 samples ran at the typical corner only until the
+row named its corners. The ratio's 3-sigma error is -0.18 to +0.26 % at
+every corner against 0.5 %.
+
+39. Wire loads once the macro is drawn
+--------------------------------------
+
+The top's wire loads were ideal capacitors, and the macro's LVS against
+the top refuses ideal elements, so they are gone from the top now that the
+wiring between leaves is drawn. The macro's extraction, compared with the
+five leaves' own, puts 39 fF on the gate, 11 fF on fb, 21 fF on amp_out,
+28 and 33 fF on the two sense lines and at most 39 fF on any bias line
+between leaves, against the 10 to 20 fF that the top carried for them.
+The estimated 0.5 pF on the gate and 0.2 pF on fb are replaced by the
+drawn pass (about 1.05 pF from the gate to vin and 0.42 pF to vout) and the
+drawn divider (0.16 pF on fb, 0.13 pF of it to vout at the capacitor's
+edge). The
+macro's own row simulates the whole extraction at every corner.

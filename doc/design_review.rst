@@ -7,8 +7,9 @@ simulation before it was entered. Rows R1 to R7, N1 and N2 come from the
 first review, rows C1 to C5 from the second, and rows F1 to F6 from the
 review of the second frequency plan. Rows D1 to D5 come from the
 datasheet's runs (``make datasheet``) on the circuit with the drawn blocks
-extracted, and rows G1 to G5 from the review of the third version of the
-plan (recovery, supply edges and the drawn remainder). A row whose
+extracted, rows G1 to G5 from the review of the third version of the
+plan (recovery, supply edges and the drawn remainder), and rows P1 to P6
+from the drawing of the pass device, the divider and the macro. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off run
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone at
@@ -307,20 +308,75 @@ commit 69fe365.
      - The least margin, 46.7 degrees at 10 uA, was smaller than drawing
        the pass and divider will cost.
      - Serious
-     - The top now loads the gate with 0.5 pF and fb with 0.2 pF. The
-       damping follower's tail became sense_amp / 100 (design note 24),
-       and the least margin over 72 points is 50.2 degrees at the gate
-       probe and 51.5 degrees at vout, both at the typical corner and
-       3 uA, with every new block in place.
-     - Rows phase_margin and phase_margin_gate at 72 points with the
-       loads in place. The run on the drawn pass and divider is not made
-       yet.
+     - The top loaded the gate with 0.5 pF and fb with 0.2 pF, and the
+       damping follower's tail became sense_amp / 100 (design note 24).
+       On the drawn pass the light-load sense current fell and the least
+       margin with it (row P3), so the tail is now sense_amp / 54
+       (design note 36).
+     - Rows phase_margin and phase_margin_gate at 72 points on the five
+       extracted leaves in the sign-off run.
    * - G5
      - An extracted divider drawn in many segments would defeat the
        operating-point nodesets of the light-load benches.
      - Serious
-     - Not built yet. The divider is still a schematic, and the plan
-       draws each unit as one straight bar with its terminals labelled.
-     - Stability at 72 valued points, noise and psrr at three corners,
-       once the divider is drawn. Until then the divider is listed as
-       not drawn in ``signoff/pending``.
+     - Each unit is one straight bar with its ends labelled, and Magic
+       extracts one device a unit with the inner nets u1, l1, l2 and l3.
+       The nodesets now name those nets, since the heads inside the
+       schematic's units that they named before are gone (design note 38).
+     - Stability at 72 valued points, noise and psrr at three corners, on
+       the drawn divider in the sign-off run.
+   * - P1
+     - Each sense current is 1/1000 of the pass current only with its
+       drain at vout. In the regulator the sense drains sit 0.8 to 1.1 V
+       further from vin, and the ratio reads 0.70 to 0.91.
+     - Moderate
+     - None built. Every design that uses the sense currents is simulated
+       with them as drawn, and the whole circuit's rows hold. A cascode
+       holding each drain at vout would need an amplifier in each
+       receiving block (design note 34).
+     - Rows ratio_buffer and ratio_amp of ``signoff/krest_pass.toml``,
+       open in ``signoff/pending``.
+   * - P2
+     - 2000 fingers of 4 x 0.5 um leak 368 nA at the fast corner with the
+       gate at the buffer's highest level, more than the divider draws,
+       so the output sat 5 mV high at no load with no loop gain.
+     - Serious
+     - The fingers are drawn at L = 0.55 um, which leaks 128 nA there
+       (design note 35).
+     - Row phase_margin at the fast corner and no load, which reads no
+       value while the loop has no gain, and row ground_current.
+   * - P3
+     - The drawn pass gives less sense current at light load than the
+       schematic did, so the damping tail fell and the least margin with
+       it, to 41.8 degrees at 3 uA.
+     - Serious
+     - The follower's tail is sense_amp / 54 instead of / 100 (design
+       note 36).
+     - Rows phase_margin and phase_margin_gate at 72 points.
+   * - P4
+     - The gate and vout of the drawn array carry more wiring than the
+       top's estimate: about 1.05 pF from the gate to vin and 0.42 pF to
+       vout, against 0.5 pF on the gate.
+     - Moderate
+     - The estimate is gone from the top, and every whole-circuit bench
+       simulates the extracted array with its fingers merged (design
+       note 37). The wiring between leaves measures 11 to 39 fF a net in
+       the macro's extraction (design note 39).
+     - Every whole-circuit row, and row macro_regulation of
+       ``signoff/krest_idle_macro.toml`` on the extracted macro.
+   * - P5
+     - The divider's ratio sets the output, and its units are 414 um long
+       bars whose mismatch the accuracy budget allows 0.5 % of.
+     - Moderate
+     - Six equal bars interleaved L U L L U L about the centre, a dummy
+       at each end. The 3-sigma error is -0.18 to +0.26 % at every corner
+       (design note 38).
+     - Row divider_ratio of ``signoff/krest_divider.toml``, 30 samples at
+       every corner.
+   * - P6
+     - The top's wire loads are ideal capacitors, which the macro's LVS
+       against the top refuses.
+     - Minor
+     - They are removed now that the wiring between leaves is drawn and
+       extracted (design note 39).
+     - LVS of ``signoff/krest_idle_macro.toml``.

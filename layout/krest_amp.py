@@ -235,7 +235,7 @@ bands = [
     # xsense in its four fingers; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
         (2.0, 1, [(10.0, "sense_amp", "gnd", "sense_amp")] * 4),
-        (7.5, 1, [(1.5, "sense_amp", "damp_clamp", "gnd")]),
+        (7.5, 1, [(2.8, "sense_amp", "damp_clamp", "gnd")]),
         (2.0, -1, [(1.0, "gnd", "gnd", "gnd"), (4.0, "amp_sink", "damp_diode", "damp_tail"),
                    (4.0, "damp", "damp", "damp_tail"), (4.0, "damp", "damp", "damp_tail"),
                    (4.0, "amp_sink", "damp_diode", "damp_tail"), (1.0, "gnd", "gnd", "gnd")])])]),

@@ -1,6 +1,6 @@
 # Kresta-idle
 
-Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. An overshoot guard discharges the output while it sits above regulation, supply-edge couplings carry the pass gate with 2 V/us supply steps, and a floating restoring drive keeps the damping capacitor from holding the loop after a full-load step. The amplifier, buffer and bias are drawn, and every whole-circuit figure below is simulated with their extracted layouts.
+Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. An overshoot guard discharges the output while it sits above regulation, supply-edge couplings carry the pass gate with 2 V/us supply steps, and a floating restoring drive keeps the damping capacitor from holding the loop after a full-load step. All five leaves are drawn and assembled into one macro of 373 x 427 um, every whole-circuit figure below is simulated with the five leaves extracted from their layouts, and the macro's own extraction confirms the regulation row at every corner.
 
 ```
  vin ──┬──────────────┬────────────────────────┬─────────────────────┐
@@ -74,13 +74,13 @@ make layout
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages of `requirements.txt` |
-| `make layout` | Draws the amplifier, buffer and bias into `build/gds` from their scripts in `layout/` |
+| `make layout` | Draws the five leaves and the macro into `build/gds` from their scripts in `layout/`, and writes the extractions of the pass and the macro with their parallel fingers merged into `build/extracted` |
 | `make run` | The main job: regulation, ground current, start-up, load step, stability and the model at the typical corner |
-| `make test` | The project's own tests, of the phase-margin measurement, the model and the datasheet scripts |
+| `make test` | The project's own tests, of the phase-margin measurement, the model, the datasheet scripts and the finger merge |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every row at every corner |
 | `make datasheet` | The datasheet's curves, simulated into `build/datasheet` and plotted into `doc/` |
 | `make rows` | The datasheet's table of every row at every corner, from the last `make signoff` or `.ci/run` |
-| `make pictures` | The layout pictures in `doc/` |
+| `make pictures` | The layout pictures of the five leaves and the macro in `doc/` |
 | `make ramp-10ms` | The start-up bench with a 10 ms supply ramp at the three corners |
 | `make crossings` | Regulation and stability where the specification's ranges cross |
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
@@ -96,13 +96,16 @@ The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it
 | krest_bias | vin gnd vcasn amp_source amp_sink buffer_source | Beta multiplier on res_xhigh_po with start-up, 42 nA core at the typical corner | extracted |
 | krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes on a filtered gate line, uncascoded PMOS mirror, Cc, load-tracking damping Cd with a floating restoring drive, slew boosts, current limit, supply hold-off, supply-edge couplings and the overshoot guard on vout | extracted |
 | krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus a share of the sense current | extracted |
-| krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices | schematic, not drawn yet |
-| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | schematic, not drawn yet |
+| krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices, all in fingers of 4 x 0.55 um | extracted, fingers merged |
+| krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | extracted |
 
-Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`) with DRC, LVS and one row on that block alone.
+Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`, `krest_pass.toml`, `krest_divider.toml`) with DRC, LVS and one row on that block alone. `signoff/krest_idle_macro.toml` checks the macro's DRC and its LVS against krest_idle, and simulates the extracted macro in one row of its own. Magic extracts each of the pass's 2000 fingers as a device, which made a whole-circuit run some ten times slower, so the configurations simulate Magic's extraction with its parallel fingers merged into one device of m fingers (`layout/merge_fingers.py`, design note 37).
 
 | Layout | Picture |
 |---|---|
 | krest_amp | `doc/layout_krest_amp.png` |
 | krest_buffer | `doc/layout_krest_buffer.png` |
 | krest_bias | `doc/layout_krest_bias.png` |
+| krest_pass | `doc/layout_krest_pass.png` |
+| krest_divider | `doc/layout_krest_divider.png` |
+| krest_idle, the macro | `doc/layout_krest_idle.png` |
