@@ -11,9 +11,10 @@ extracted, rows G1 to G5 from the review of the third version of the
 plan (recovery, supply edges and the drawn remainder), and rows P1 to P6
 from the drawing of the pass device, the divider and the macro. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
-figure. Figures below without another source come from the sign-off run
-of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone at
-commit 69fe365.
+figure. Figures below without another source come from the sign-off runs
+of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
+commit 69fe365 for the rows up to G3 and at commit 5d34738, with all five
+leaves extracted, for rows G4, G5 and P1 to P6.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +313,9 @@ commit 69fe365.
        damping follower's tail became sense_amp / 100 (design note 24).
        On the drawn pass the light-load sense current fell and the least
        margin with it (row P3), so the tail is now sense_amp / 54
-       (design note 36).
+       (design note 36). The least margin over the 72 points is then
+       51.1 degrees at vout and 48.3 degrees at the gate probe, both at
+       the typical corner and 3 uA.
      - Rows phase_margin and phase_margin_gate at 72 points on the five
        extracted leaves in the sign-off run.
    * - G5

@@ -23,38 +23,47 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 69fe365, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. The amplifier, buffer and bias are simulated from their extracted layouts, the pass device and divider from their schematics, with the wiring expected of their drawn forms (0.5 pF on the gate, 0.2 pF on fb) as wire loads of the top. The worst corner is named.
+Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 5d34738, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. All five leaves are simulated from their extracted layouts, the pass device's 2000 fingers merged into one device of m fingers. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| regulation_typical, output error | at most 3 % | 0.230 % | tt | layout and schematic | met |
-| regulation, output error | at most 3 % | 0.254 % | fast | layout and schematic | met |
-| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.75 % | slow | layout and schematic | met |
-| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.86 % and -1.66 % | slow | layout and schematic | met |
-| ground_current, no load | at most 2 uA | 0.970 uA | tt | layout and schematic | met |
-| dropout, 50 mA | at most 20 mV | 0.80 mV | slow | layout and schematic | met |
-| phase_margin, probe at vout, 24 points | at least 45 deg | 51.5 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
-| phase_margin_gate, probe at the pass gate | at least 45 deg | 50.2 deg | tt, 3 uA, 10 mOhm | layout and schematic | met |
-| buffer_stability, gate overshoot | at most 20 % | 1.79 % | fast, 50 mA | layout and schematic | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 87.3 mV | slow, 300 mOhm | layout and schematic | met |
-| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 59.2 mV | slow, 10 mOhm | layout and schematic | met |
-| load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout and schematic | met |
-| load_step_settle_us, into 18 mV after the step | at most 100 us | 34.5 us | slow, 300 mOhm | layout and schematic | met |
-| release_left_mv, 1 ms after the 50 to 0 mA release | at most 27 mV | 2.0 mV | slow, 10 mOhm | layout and schematic | met |
-| line_rise_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 32.2 mV | slow, 10 mA | layout and schematic | met |
-| line_dip_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 44.0 mV | slow, 10 mA | layout and schematic | met |
-| line_left_mv, 1 ms after the rising supply edge | at most 27 mV | 2.9 mV | tt, no load | layout and schematic | met |
-| startup_settling, 100 us ramp | at most 1000 us | 532 us | slow, 36 Ohm | layout and schematic | met |
-| startup_overshoot | at most 5 % | 0.70 % | fast, no load | layout and schematic | met |
+| regulation_typical, output error | at most 3 % | 0.229 % | tt | layout | met |
+| regulation, output error | at most 3 % | 0.270 % | fast | layout | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.16 % | slow | layout | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.25 % and -1.24 % | slow | layout | met |
+| ground_current, no load | at most 2 uA | 0.969 uA | tt | layout | met |
+| dropout, 50 mA | at most 20 mV | 0.82 mV | slow | layout | met |
+| phase_margin, probe at vout, 24 points | at least 45 deg | 51.1 deg | tt, 3 uA, 10 mOhm | layout | met |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 48.3 deg | tt, 3 uA, 10 mOhm | layout | met |
+| buffer_stability, gate overshoot | at most 20 % | 0.29 % | fast, 50 mA | layout | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 98.2 mV | slow, 10 mOhm | layout | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 63.7 mV | slow, 10 mOhm | layout | met |
+| load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout | met |
+| load_step_settle_us, into 18 mV after the step | at most 100 us | 38.8 us | slow, 300 mOhm | layout | met |
+| release_left_mv, 1 ms after the 50 to 0 mA release | at most 27 mV | 0.58 mV | fast, 10 mOhm | layout | met |
+| line_rise_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 28.7 mV | slow, 10 mA | layout | met |
+| line_dip_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 42.5 mV | fast, 10 mA | layout | met |
+| line_left_mv, 1 ms after the rising supply edge | at most 27 mV | 3.7 mV | fast, no load | layout | met |
+| startup_settling, 100 us ramp | at most 1000 us | 534 us | slow, 36 Ohm | layout | met |
+| startup_overshoot | at most 5 % | 1.10 % | fast, no load | layout | met |
 | bias_startup, core current | at least 10 nA | 33.3 nA | slow | layout | met |
-| short_recovery, after a 200 us short | at most 1000 us | 346 us | slow, 36 Ohm | layout and schematic | met |
+| short_recovery, after a 200 us short | at most 1000 us | 352 us | slow, 36 Ohm | layout | met |
 | model_agreement, DC output error | at most 5 mV | 0.008 mV | fast | model | met |
-| noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 109 uVrms | slow | model | met |
-| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 40.6 dB | slow | layout and schematic | met |
+| noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 108 uVrms | slow | model | met |
+| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 41.1 dB | slow | layout | met |
 
-"Layout and schematic" means the amplifier, buffer and bias extracted from their layouts and the pass device and divider from their schematics. "Layout" means the bias alone, extracted. The three drawn blocks pass DRC and LVS and their own rows (krest_amp, krest_bias and krest_buffer configurations), and the three planted faults of the whole circuit and the layout fault of the bias are caught.
+The same `.ci/run` passes every configuration of the leaves and the macro. The five leaves and the macro pass DRC and LVS, the three planted faults of the whole circuit and the layout fault of the bias are caught, and the macro's own extraction, with the wiring between the leaves, reads 0.135 % (tt), 0.229 % (slow) and 0.273 % (fast) in its row macro_regulation at no load and 50 mA against 3 %. The pass device's own rows, the sense ratio at 1 and 50 mA, read 0.70 to 0.91 against 0.9 to 1.1 and are open in `signoff/pending` (design note 34). The divider's ratio reads -0.18 to +0.26 % at 3 sigma against 0.5 %.
 
-The overshoot guard draws 1.35 mA at the typical corner when vout is held at 1.85 V from outside, and 1.05 mA (slow) to 2.06 mA (fast), while the supply current is 3.6 to 8.6 uA in all (bench guard_forced of `datasheet/curves.toml`, run by `make datasheet`). It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. It fell from 190 uVrms once the cascode gates were filtered (design note 30). The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
+| Block | Size | Picture |
+|---|---|---|
+| krest_idle, the macro | 373.15 x 426.83 um | `doc/layout_krest_idle.png` |
+| krest_amp | 162.31 x 265.25 um | `doc/layout_krest_amp.png` |
+| krest_pass | 122.37 x 93.69 um | `doc/layout_krest_pass.png` |
+| krest_divider | 57.47 x 426.83 um | `doc/layout_krest_divider.png` |
+| krest_buffer | 57.44 x 28.62 um | `doc/layout_krest_buffer.png` |
+| krest_bias | 44.34 x 67.25 um | `doc/layout_krest_bias.png` |
+
+The overshoot guard draws 1.35 mA at the typical corner when vout is held at 1.85 V from outside, and 1.05 mA (slow) to 2.06 mA (fast), while the supply current is 3.6 to 8.6 uA in all (bench guard_forced of `datasheet/curves.toml`, run by `make datasheet`). It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
 
 The regulator is not signed off while `signoff/pending` lists open items, each with its reason. The failures met during design are in `doc/design_notes.rst`, and the design review's findings in `doc/design_review.rst`.
 
@@ -86,7 +95,7 @@ make layout
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 47 minutes on 8 cores while the machine also made the datasheet's curves, against the 30 minutes that CI aims at. The regulation bench alone, 93 runs of about 93 s each for the accuracy rows, takes about 18 minutes of it.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 17 minutes on 8 cores, of which the whole circuit's rows took 15.
 
 ## Blocks
 
@@ -101,11 +110,3 @@ The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it
 
 Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`, `krest_pass.toml`, `krest_divider.toml`) with DRC, LVS and one row on that block alone. `signoff/krest_idle_macro.toml` checks the macro's DRC and its LVS against krest_idle, and simulates the extracted macro in one row of its own. Magic extracts each of the pass's 2000 fingers as a device, which made a whole-circuit run some ten times slower, so the configurations simulate Magic's extraction with its parallel fingers merged into one device of m fingers (`layout/merge_fingers.py`, design note 37).
 
-| Layout | Picture |
-|---|---|
-| krest_amp | `doc/layout_krest_amp.png` |
-| krest_buffer | `doc/layout_krest_buffer.png` |
-| krest_bias | `doc/layout_krest_bias.png` |
-| krest_pass | `doc/layout_krest_pass.png` |
-| krest_divider | `doc/layout_krest_divider.png` |
-| krest_idle, the macro | `doc/layout_krest_idle.png` |
