@@ -76,6 +76,12 @@ class Drawing:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def wire(self, layer, width, *points):
+        """Straight segments of one width through the points, with square ends that join at the corners."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
     def label(self, layer, text, x, y):
         """A port label on a metal layer, as 'met1' names met1's label layer."""
         self.top.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))

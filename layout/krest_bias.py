@@ -20,9 +20,7 @@ def units(value):
 
 
 def wire(layer, *points, width=WIRE):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        half = width / 2
-        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    drawing.wire(layer, width, *points)
 
 
 def stack(x, y, low, high):

@@ -51,20 +51,12 @@ TRACKS = {"l2": ("top", 1), "fb": ("top", 2), "vout": ("top", 3),
 drawing = kit.Drawing("krest_divider")
 rect, square, cuts, label = drawing.rect, drawing.square, drawing.cuts, drawing.label
 
-# via stacks: cut, size, pad below, pad above
-LEVELS = ["met1", "met2", "met3", "met4"]
-VIAS = {"met1": ("via1", kit.VIA1, 0.32, 0.32),
-        "met2": ("via2", kit.VIA2, 0.37, 0.5),
-        "met3": ("via3", kit.VIA3, 0.4, 0.4)}
+# via stacks: pads below and above each cut
+LANDINGS = {"via1": (0.32, 0.32), "via2": (0.37, 0.5), "via3": (0.4, 0.4)}
 
 
 def stack(x, y, low, high):
-    """One cut at each level from low up to high, with its pads."""
-    for level, upper in zip(LEVELS[LEVELS.index(low):LEVELS.index(high)], LEVELS[LEVELS.index(low) + 1:]):
-        cut, size, below, above = VIAS[level]
-        square(cut, x, y, size)
-        square(level, x, y, below)
-        square(upper, x, y, above)
+    drawing.stack(x, y, low, high, LANDINGS)
 
 
 def resistor(x, y, length):

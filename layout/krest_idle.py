@@ -92,10 +92,7 @@ class Leaf:
 
 
 def wire(layer, *points, width=None):
-    """Straight segments through the points, with square ends that join at the corners."""
-    half = (width or WIRE[layer]) / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        drawing.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+    drawing.wire(layer, width or WIRE[layer], *points)
 
 
 def stack(x, y, low, high):

@@ -76,7 +76,7 @@ def merge(text):
     lines = join_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no subcircuit in the netlist")
-    groups, order, output, before = {}, [], [], 0
+    groups, output, before = {}, [], 0
     for line in lines:
         fields = line.split()
         if fields and fields[0][0] in "Xx" and len(fields) > 5 and MOS_MARK in fields[5].lower():
@@ -90,8 +90,7 @@ def merge(text):
             key = (model, number(parameters["w"]), number(parameters["l"]), drain, gate, source, bulk,
                    tuple(sorted((k, number(v)) for k, v in parameters.items() if k not in GEOMETRY + ("w", "l"))))
             if key not in groups:
-                groups[key] = {"name": name, "parameters": [], "extra": key[7]}
-                order.append(key)
+                groups[key] = {"name": name, "parameters": []}
                 output.append(key)
             groups[key]["parameters"].append(parameters)
         else:
@@ -114,7 +113,7 @@ def merge(text):
         if count > 1:
             fields += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(fields))
-    return "\n".join(merged) + "\n", before, len(order)
+    return "\n".join(merged) + "\n", before, len(groups)
 
 
 def main(arguments):
