@@ -721,6 +721,13 @@ digit. The merged device also gets mult = m, which the kit's models divide
 their mismatch by, so that its spread is that of the sum of m fingers.
 Capacitors pass through unchanged, so the wiring that Magic extracted is
 all kept. The pass's own configuration simulates the unmerged extraction.
+Two first tries of the merge failed. Magic writes some areas with a scale
+suffix (1.27965k), which the merge first refused as no number, so it now
+reads SPICE's suffixes. And ``signoff extract`` on the macro's configuration
+wrote the merged file named by its ``extracted`` key instead of Magic's
+netlist, so the merge met devices already multiplied and stopped; the
+Makefile now extracts the macro with that key set empty through
+``-D macro_netlist=``.
 
 38. Drawing the divider
 -----------------------
