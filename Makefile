@@ -15,13 +15,16 @@ MERGED = build/extracted/krest_pass.merged.spice build/extracted/krest_idle.merg
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# drawn blocks and the macro, from their klayout.db scripts
-layout: $(LAYOUTS) $(MERGED)
+# drawn blocks and the macro, from their klayout.db scripts, and the macro's abstract
+layout: $(LAYOUTS) $(MERGED) build/lef/krest_idle.lef
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) $< $@
 
 build/gds/krest_idle.gds: $(LEAVES:%=build/gds/%.gds)
+
+build/lef/krest_idle.lef: build/gds/krest_idle.gds layout/lef.py layout/kit.py
+	$(PYTHON_EXE) layout/lef.py $< $@
 
 # Magic's extractions of the pass and the macro with their parallel fingers merged, which the
 # configurations simulate in place of the 2000 separate pass fingers
