@@ -47,13 +47,23 @@ xcc fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * falls with the load and the local loop through Cc stays damped
 * The follower copies the tail bias line, a quiet node that moves with vin
 * as amp_out does, so that line steps leave Cd's voltage alone.
-* sense_amp receiver, 50 uA at full load
-xsense sense_amp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
+* sense drain holder
+* The cascode keeps the sense device's drain at vout, so that it carries
+* exactly 1/1000 of the pass current. Its gate sits one Vsg below vout on a
+* reference diode fed a quarter of the sense current, at the cascode's
+* current density, so both Vsg are equal at every load and nothing is drawn
+* at no load. In a short the reference has no headroom, the cascode turns
+* fully on and the drain falls to the receiver's level.
+xhold_cascode sense_line sense_hold sense_amp sense_amp sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1.2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
+xhold_reference sense_hold sense_hold vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1.2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xhold_copy sense_hold sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sense receiver, 50 uA at full load
+xsense sense_line sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
 * follower tail, sense_amp / 54, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
 * below about 2 mA of load the ratio sets the light-load margin, and it
 * was raised from / 100 when the drawn pass gave less sense current there
-xdt damp_clamp sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=7.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xdt damp_clamp sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=7.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut
 xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -77,8 +87,8 @@ xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xrestore_pair_target restore_diode amp_sink restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrestore_pair_damp vin damp restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail about sense_amp / 50, threshold 0.8 of it
-xrestore_tail restore_source sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrestore_threshold restore_detect sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.75 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrestore_tail restore_source sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=3.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrestore_threshold restore_detect sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=3.75 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * target-side load and its copy, 24 um2 each to hold the ratio
 xrestore_diode restore_diode restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrestore_copy restore_detect restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,8 +99,8 @@ xrestore_hold restore_detect amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0
 * switch, off with restore_detect near ground
 xrestore_switch restore_common restore_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * push and pull sinks, about sense_amp / 50 and 0.83 of it, 6 um long to match
-xrestore_push_sink restore_mirror sense_amp restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrestore_pull_sink amp_out sense_amp restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrestore_push_sink restore_mirror sense_line restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xrestore_pull_sink amp_out sense_line restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * push mirror into damp, 1 to 1
 * Keep the mirror small: a slow push lets the pull lead, and the pull, being
 * sense_amp-scaled, then drags amp_out down and the sense current up.
@@ -124,12 +134,10 @@ xdr down_return down_return gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45
 * current limit: above about 200 mA the sense share outweighs one bias
 * unit, and the pull-up boost's source lifts amp_out
 xlp limit_gate amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln1 limit_gate sense_amp ln1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xln2 ln1 sense_amp ln2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xln3 ln2 sense_amp ln3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xln4 ln3 sense_amp ln4 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xln5 ln4 sense_amp ln5 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xln6 ln5 sense_amp gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln1 limit_gate sense_line ln1 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln2 ln1 sense_line ln2 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln3 ln2 sense_line ln3 gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xln4 ln3 sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xls amp_out limit_gate up_limit vin sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * supply hold-off: a replica of the tail and of one input device, loaded

@@ -5,7 +5,7 @@
 .subckt krest_idle_core vin vout pass_drain buffer_out gate vref gnd
 xbias vin gnd vcasn amp_source amp_sink buffer_source krest_bias
 xamp vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
-xbuffer vin gnd amp_out buffer_out sense_buffer buffer_source krest_buffer
+xbuffer vin gnd amp_out buffer_out sense_buffer buffer_source vout krest_buffer
 xpass vin gate pass_drain sense_buffer sense_amp krest_pass
 xdivider vout fb gnd krest_divider
 .ends krest_idle_core
