@@ -20,7 +20,7 @@ camp amp_out 0 80f
 
 * buffer under test and its load
 ibias vin bias_in 20n
-xbuf vin 0 amp_out gate sense_buffer bias_in krest_buffer
+xbuf vin 0 amp_out gate sense_buffer bias_in vout krest_buffer
 xpass vin gate vout sense_buffer sense_amp krest_pass
 xamp_diode sense_amp sense_amp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vout_hold vout 0 1.8
@@ -29,17 +29,22 @@ vout_hold vout 0 1.8
 vfloor floor_drive 0 0.3
 rfloor floor_drive floor_amp 1k
 ibias_floor vin floor_bias 20n
-xbuf_floor vin 0 floor_amp floor_gate floor_sense floor_bias krest_buffer
+xbuf_floor vin 0 floor_amp floor_gate floor_sense floor_bias floor_vout krest_buffer
 xpass_floor vin floor_gate floor_vout floor_sense floor_amp_sense krest_pass
 xamp_diode_floor floor_amp_sense floor_amp_sense 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vfloor_hold floor_vout 0 1.8
 
 .control
-save gate floor_gate
+save gate floor_gate vin
 echo "buffer_step: operating point"
 op
 let floor_v = v(floor_gate)
 print floor_v
+* Park the floor copy's amp_out at the supply before the other analyses.
+* At 0.3 V its pass carries amperes, its sense holder sits in its short
+* state and holds the transient's time step near 10 ps.
+let supply_v = v(vin)
+alter vfloor dc = supply_v
 echo "buffer_step: gate pole"
 ac dec 20 1k 1g
 meas ac gain_dc find vdb(gate) at=1k

@@ -3,11 +3,17 @@ Sense ratio of the drawn pass device
 * the pass carrying {iload} and each sense drain at its level in the regulator.
 * An ideal amplifier sets the gate so that the pass takes exactly the load.
 
-* sense drain levels in the regulator at tt, 10 mOhm, read at the operating
-* point of benches/stability.sp with the pass drawn at L = 0.5 um: 0.756 V and
-* 0.706 V at 1 mA, 1.022 V and 0.921 V at 50 mA (sense_amp, sense_buffer)
-.param amp_level = {iload > 10m ? 1.022 : 0.756}
-.param buffer_level = {iload > 10m ? 0.921 : 0.706}
+* sense drain levels in the regulator, vout plus the holder's offset, read
+* at each corner from the whole circuit at 1 mA and 50 mA (10 mOhm)
+* corner              1 mA amp, buffer      50 mA amp, buffer
+* tt, 3.6 V           -0.7, -1.3 mV         +7.4, +7.1 mV
+* slow, 3.0 V         +0.7, +0.2 mV         +9.7, +9.9 mV
+* fast, 5.0 V         -2.6, -3.3 mV         +4.7, +3.7 mV
+.param heavy = {iload > 10m ? 1 : 0}
+.param amp_offset = {vdd < 3.3 ? (heavy ? 9.7m : 0.7m) : vdd < 4.3 ? (heavy ? 7.4m : -0.7m) : (heavy ? 4.7m : -2.6m)}
+.param buffer_offset = {vdd < 3.3 ? (heavy ? 9.9m : 0.2m) : vdd < 4.3 ? (heavy ? 7.1m : -1.3m) : (heavy ? 3.7m : -3.3m)}
+.param amp_level = {1.8 + amp_offset}
+.param buffer_level = {1.8 + buffer_offset}
 
 * supply and pass device
 vsupply vin 0 {vdd}

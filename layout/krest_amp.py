@@ -165,7 +165,7 @@ bands = [
     # the cascode gate filter xedge_filter, in a well of its own on vcasn between the pair and the sinks
     Band(P, [("vcasn", [(20.0, -1, [(0.5, "gnd", "vcasn", "edge_cascode_gate")])])]),
     # sinks interdigitated about their diode, with the boost and hold-off stacks on one gate bar
-    # xbr1 to xbr4, xs1a xs2a xs1b xs2b xsd xs2c xs1c xs2d xs1d, xhn3 to xhn1, xdc; xln1 to xln6; xdn1 xdn2
+    # xbr1 to xbr4, xs1a xs2a xs1b xs2b xsd xs2c xs1c xs2d xs1d, xhn3 to xhn1, xdc; xln1 to xln4; xdn1 xdn2
     Band(N, [("gnd", [
         (20.0, 1, [GND_DUMMY, (0.5, "amp_source", "br1", "boost_up"), (0.5, "amp_source", "br1", "br2"),
                    (0.5, "amp_source", "br3", "br2"), (0.5, "amp_source", "br3", "gnd"),
@@ -175,9 +175,8 @@ bands = [
                    (0.5, "amp_source", "hn1", "hold_sense"), (0.5, "amp_source", "damp_clamp", "damp_tail"),
                    (0.5, "amp_source", "gnd", "edge_fall_mirror"), (0.5, "amp_source", "gnd", "restore_detect"),
                    GND_DUMMY]),
-        (20.0, 1, [GND_DUMMY, (0.5, "sense_amp", "ln1", "limit_gate"), (0.5, "sense_amp", "ln1", "ln2"),
-                   (0.5, "sense_amp", "ln3", "ln2"), (0.5, "sense_amp", "ln3", "ln4"),
-                   (0.5, "sense_amp", "ln5", "ln4"), (0.5, "sense_amp", "ln5", "gnd"), GND_DUMMY]),
+        (20.0, 1, [GND_DUMMY, (0.5, "sense_line", "ln1", "limit_gate"), (0.5, "sense_line", "ln1", "ln2"),
+                   (0.5, "sense_line", "ln3", "ln2"), (0.5, "sense_line", "ln3", "gnd"), GND_DUMMY]),
         (20.0, 1, [(1.0, "gnd", "gnd", "gnd"), (1.0, "copy_diode", "gnd", "copy_diode"),
                    (1.0, "copy_diode", "gnd", "boost_down"), (0.5, "copy_diode", "guard_sink_mid", "guard_sense"),
                    (0.5, "copy_diode", "guard_sink_mid", "gnd"), (1.0, "gnd", "gnd", "gnd")]),
@@ -231,11 +230,16 @@ bands = [
         (1.5, -1, [(2.0, "edge_rise_mirror", "vin", "edge_rise_mirror"), (2.0, "edge_rise_mirror", "vin", "amp_out")]),
         (6.0, -1, [(4.0, "restore_diode", "vin", "restore_diode"), (4.0, "restore_diode", "vin", "restore_detect")]),
         (3.0, -1, [(6.0, "restore_mirror", "vin", "restore_mirror"), (6.0, "restore_mirror", "vin", "damp")])])]),
-    # sense receiver, follower tail and the damping pair as ABBA halves
-    # xsense in its four fingers; xdt; xda and xdb in two fingers each
+    # sense drain holder, the cascode in a well on its source and the reference in a well on vout
+    # xhold_cascode in eight fingers; xhold_reference in two
+    Band(P, [("sense_amp", [(1.2, 1, [(4.0, "sense_hold", "sense_amp", "sense_line")] * 8)]),
+             ("vout", [(1.2, 1, [(4.0, "sense_hold", "vout", "sense_hold")] * 2)])]),
+    # sense receiver with the holder's copy at its centre, follower tail and the damping pair as ABBA halves
+    # xsense in its four fingers about xhold_copy; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
-        (2.0, 1, [(10.0, "sense_amp", "gnd", "sense_amp")] * 4),
-        (7.5, 1, [(2.8, "sense_amp", "damp_clamp", "gnd")]),
+        (2.0, 1, [(10.0, "sense_line", "gnd", "sense_line")] * 2 + [(10.0, "sense_line", "gnd", "sense_hold")]
+         + [(10.0, "sense_line", "gnd", "sense_line")] * 2),
+        (7.5, 1, [(6.5, "sense_line", "damp_clamp", "gnd")]),
         (2.0, -1, [(1.0, "gnd", "gnd", "gnd"), (4.0, "amp_sink", "damp_diode", "damp_tail"),
                    (4.0, "damp", "damp", "damp_tail"), (4.0, "damp", "damp", "damp_tail"),
                    (4.0, "amp_sink", "damp_diode", "damp_tail"), (1.0, "gnd", "gnd", "gnd")])])]),
@@ -255,9 +259,9 @@ bands = [
     Band(N, [("gnd", [
         (1.5, 1, [(2.0, "amp_sink", "restore_source", "restore_diode"), (2.0, "damp", "restore_source", "vin"),
                   (2.0, "restore_detect", "gnd", "restore_common")]),
-        (3.75, 1, [(1.5, "sense_amp", "gnd", "restore_source"), (1.2, "sense_amp", "gnd", "restore_detect")]),
-        (6.0, 1, [(2.4, "sense_amp", "restore_common", "restore_mirror"),
-                  (2.0, "sense_amp", "restore_common", "amp_out")])])]),
+        (3.75, 1, [(1.5, "sense_line", "gnd", "restore_source"), (1.2, "sense_line", "gnd", "restore_detect")]),
+        (6.0, 1, [(2.4, "sense_line", "restore_common", "restore_mirror"),
+                  (2.0, "sense_line", "restore_common", "amp_out")])])]),
     # cascode gate filter capacitor, three gates on gnd
     # xedge_filter_cap_a to _c
     Band(N, [("gnd", [(19.5, 1, [(17.5, "edge_cascode_gate", "gnd", "gnd")] * 3)])]),

@@ -196,12 +196,13 @@ def horizontal(track, x1, x2):
 
 
 print("krest_buffer: placing the n rows")
-LENGTH_BIAS, LENGTH_SINK, LENGTH_MIRROR, LENGTH_MINIMUM = 3.0, 6.0, 1.5, 0.5
+LENGTH_BIAS, LENGTH_SINK, LENGTH_MIRROR, LENGTH_MINIMUM, LENGTH_HOLD = 3.0, 6.0, 1.5, 0.5, 1.2
 left = 1.0
 
-# sense receiver xnd (20 fingers), its mirror xnm at the end beside a dummy; heads below
-nets = ["pbias", "pbias", "gnd"] + ["sense_buffer", "gnd"] * 10 + ["gnd"]
-gates = [("pbias", LENGTH_MIRROR)] + [("sense_buffer", LENGTH_MIRROR)] * 21 + [("gnd", LENGTH_MIRROR)]
+# sense receiver xnd (20 fingers), its mirror xnm at the end beside a dummy, and the holder's copy
+# xhold_copy (5 fingers) at the other end, all on one gate bar; heads below
+nets = ["pbias", "pbias", "gnd"] + ["sense_line", "gnd"] * 10 + ["sense_hold", "gnd"] * 2 + ["sense_hold"]
+gates = [("pbias", LENGTH_MIRROR)] + [("sense_line", LENGTH_MIRROR)] * 26
 sense_row = Island(left, 1.4, 4.0, "n", nets, gates)
 
 # tracks shared by the rows below and above them; pbias on top so that no strap crosses another net's
@@ -232,8 +233,8 @@ follower = Island(follower_left + 1.0, follower_tracks["x"][1] + 0.3 + POLY_END,
 follower_ring = box_ring(follower_left, well_bottom, follower.x2 + 1.0, follower.head[1] + 0.5, "n")
 
 print("krest_buffer: placing the shunt feedback")
-# xxn, one 18 um finger, in a column of the n ring beside the follower's well; heads above
-column = follower_ring[2] + 0.76 + TAP
+# xxn, one 18 um finger, in a column of the n ring beside the follower's well and past the sense row; heads above
+column = max(follower_ring[2] + 0.76 + TAP, sense_row.x2 - 0.2)
 pull_down = Island(column + 0.8, 0.985, 18.0, "n", ["gnd", "gnd", "gate", "gate"],
                    [("gnd", LENGTH_MINIMUM), ("x", LENGTH_MINIMUM), ("gate", LENGTH_MINIMUM)], flip=True)
 # xns and xxd share the x drain, level with the bias row; heads above
@@ -246,6 +247,27 @@ right_edge = pull_down.x2 + 0.8
 column_top = pull_down.head[1] + 0.5
 substrate_ring = ring([(0.0, 0.0), (right_edge, 0.0), (right_edge, column_top), (column, column_top),
                        (column, main_top), (0.0, main_top)], "p")
+
+print("krest_buffer: placing the sense drain holder")
+# Each holder PMOS has a well of its own tied to its source, since a well on vin lifts
+# the held drain 0.1 to 0.3 V above vout by body effect.
+holder_top = substrate_ring[1] - 0.5 - WELL_OVER_TAP - TAP
+holder_y = holder_top - 0.5 + HEAD_LOW - 4.0
+# cascode xhold_cascode, 8 fingers between dummies, well on sense_buffer; heads above, tracks below
+nets = ["sense_buffer", "sense_buffer"] + ["sense_line", "sense_buffer"] * 4 + ["sense_buffer"]
+gates = [("sense_buffer", LENGTH_HOLD)] + [("sense_hold", LENGTH_HOLD)] * 8 + [("sense_buffer", LENGTH_HOLD)]
+cascode = Island(left, holder_y, 4.0, "p", nets, gates, flip=True)
+holder_tracks = {"sense_line": (cascode.far - 0.7, cascode.far - 0.3)}
+holder_tracks["sense_buffer"] = (holder_tracks["sense_line"][0] - 0.7, holder_tracks["sense_line"][0] - 0.3)
+holder_bottom = holder_tracks["sense_buffer"][0] - 0.4
+cascode_ring = box_ring(0.0, holder_bottom, cascode.x2 + 1.0, holder_top, "n")
+# reference xhold_reference, 2 fingers between dummies, well on vout; heads above, vout track below
+reference_left = cascode_ring[2] + WELL_OVER_TAP + WELL_SPACE + WELL_OVER_TAP + TAP
+nets = ["vout", "vout", "sense_hold", "vout", "vout"]
+gates = [("vout", LENGTH_HOLD), ("sense_hold", LENGTH_HOLD), ("sense_hold", LENGTH_HOLD), ("vout", LENGTH_HOLD)]
+reference = Island(reference_left + 1.0, holder_y, 4.0, "p", nets, gates, flip=True)
+holder_tracks["vout"] = holder_tracks["sense_line"]
+reference_ring = box_ring(reference_left, holder_bottom, reference.x2 + 1.0, holder_top, "n")
 
 print("krest_buffer: routing")
 west = -2.2                      # port edge
@@ -278,11 +300,10 @@ drawing.rect("met2", pbias_trunk[0], pull_up.head[0] - 0.04, bar[0] + 0.7, pull_
 via2(pbias_trunk[0] + 0.1, pull_up.head[0], pbias_trunk[1] - 0.1, pull_up.head[1])
 drawing.rect("met3", pbias_trunk[0], shared["pbias"][0], pbias_trunk[1], pull_up.head[1] + 0.1)
 
-# bias inputs: head bars out to the west edge; buffer_source also runs on to the sink xns
-for island, net in ((sense_row, "sense_buffer"), (bias_row, "buffer_source")):
-    bar = island.bars[net][0]
-    via1(bar[0] + 0.1, island.head[0] + 0.09, bar[0] + 0.6, island.head[1] - 0.09)
-    drawing.rect("met2", west, island.head[0] - 0.04, bar[0] + 0.7, island.head[1] + 0.04)
+# bias input: head bar out to the west edge, and on to the sink xns
+bar = bias_row.bars["buffer_source"][0]
+via1(bar[0] + 0.1, bias_row.head[0] + 0.09, bar[0] + 0.6, bias_row.head[1] - 0.09)
+drawing.rect("met2", west, bias_row.head[0] - 0.04, bar[0] + 0.7, bias_row.head[1] + 0.04)
 drawing.rect("met1", bias_row.bars["buffer_source"][0][1] - 0.1, bias_row.head[0],
              diode_row.bars["buffer_source"][0][0] + 0.1, bias_row.head[1])
 
@@ -322,13 +343,47 @@ middle = (bar[0] + bar[1]) / 2
 via1(middle - 0.4, follower.head[0] + 0.09, middle + 0.4, follower.head[1] - 0.09)
 drawing.rect("met2", middle - 0.5, follower.head[0] + 0.005, middle + 0.5, upper)
 
+# sense_line: the receivers' head bar straight down over the cascode to its drain track
+bar = sense_row.bars["sense_line"][0]
+line = (bar[0] + 0.1, bar[0] + 0.6)
+via1(line[0], sense_row.head[0] + 0.09, line[1], sense_row.head[1] - 0.09)
+drawing.rect("met2", line[0] - 0.085, holder_tracks["sense_line"][0], line[1] + 0.085, sense_row.head[1] + 0.085)
+horizontal(holder_tracks["sense_line"], line[0] - 0.085, cascode.stripes_of("sense_line")[-1][1])
+cascode.to_track("sense_line", holder_tracks["sense_line"])
+
+# sense_buffer: cascode sources and well ring, out to the west edge
+cascode.to_track("sense_buffer", holder_tracks["sense_buffer"])
+horizontal(holder_tracks["sense_buffer"], west, cascode_ring[2])
+for x1 in (cascode_ring[0], cascode_ring[2] - TAP):
+    band(x1, x1 + TAP, holder_tracks["sense_buffer"])
+
+# vout: reference sources and well ring, out past the ring's east side
+reference.to_track("vout", holder_tracks["vout"])
+vout_end = reference_ring[2] + 1.5
+horizontal(holder_tracks["vout"], reference_ring[0], vout_end)
+for x1 in (reference_ring[0], reference_ring[2] - TAP):
+    band(x1, x1 + TAP, holder_tracks["vout"])
+
+# sense_hold: both holder head bars and the copy's drains, on one met2 run at the heads
+hold_bar = cascode.bars["sense_hold"][0]
+via1(hold_bar[1] - 0.6, cascode.head[0] + 0.09, hold_bar[1] - 0.1, cascode.head[1] - 0.09)
+hold_bar = reference.bars["sense_hold"][0]
+via1(hold_bar[0] + 0.05, reference.head[0] + 0.09, hold_bar[1] - 0.05, reference.head[1] - 0.09)
+copy_drains = sense_row.stripes_of("sense_hold")
+drawing.rect("met2", cascode.bars["sense_hold"][0][1] - 0.7, cascode.head[0] - 0.04, copy_drains[-1][1],
+             cascode.head[1] + 0.04)
+for x1, x2 in copy_drains:
+    drawing.rect("met2", x1, cascode.head[0] - 0.04, x2, sense_row.strap[0] + 0.5)
+    band(x1, x2, (sense_row.strap[0], sense_row.strap[0] + 0.5))
+
 print("krest_buffer: markers and ports")
 extent = drawing.top.dbbox()
 drawing.rect("hvi", extent.left - HV_MARKER, extent.bottom - HV_MARKER, extent.right + HV_MARKER,
              extent.top + HV_MARKER)
 drawing.label("met2", "vin", west + 0.2, sum(pull_up_tracks["vin"]) / 2)
 drawing.label("met1", "gnd", right_edge / 2, -TAP / 2)
-drawing.label("met2", "sense_buffer", west + 0.2, sum(sense_row.head) / 2)
+drawing.label("met2", "sense_buffer", west + 0.2, sum(holder_tracks["sense_buffer"]) / 2)
+drawing.label("met2", "vout", vout_end - 0.2, sum(holder_tracks["vout"]) / 2)
 drawing.label("met2", "buffer_source", west + 0.2, sum(bias_row.head) / 2)
 drawing.label("met2", "amp_out", middle, upper - 0.2)
 drawing.label("met3", "gate", sum(gate_trunk) / 2, sum(pull_up_tracks["gate"]) / 2)

@@ -223,7 +223,7 @@ stack(SOURCE_RISER, target_y, "met2", "met3")
 wire("met2", (SOURCE_RISER, target_y), (target_x + 1.0, target_y))
 
 # ---------------------------------------------------------------- buffer and pass
-print("krest_idle: buffer, gate and sense lines")
+print("krest_idle: buffer, gate, sense and holder lines")
 # amp_out straight up from the amplifier's line into the buffer's pin
 out_x, out_y = amp.pin("amp_out")
 wire("met2", (out_x, out_y), (out_x, buffer.pin("amp_out")[1]))
@@ -252,5 +252,14 @@ stack(turn_x, crossing_high, "met3", "met4")
 wire("met3", (turn_x, crossing_high), (turn_x, target_y))
 stack(turn_x, target_y, "met2", "met3")
 wire("met2", (turn_x, target_y), (target_x + 1.0, target_y))
+# vout to the buffer's drain holder: up the gap from the bridge in met4, along the amplifier's top edge
+# under the sense_amp crossing, and up through the buffer in met3 to its pin
+holder_x, holder_y = buffer.pin("vout")
+vout_riser = amp_box.right + 3.0
+vout_crossing = sense_amp_y - 1.5
+wire("met4", (vout_riser, bridge_high - 1.0), (vout_riser, vout_crossing), (holder_x, vout_crossing))
+stack(holder_x, vout_crossing, "met3", "met4")
+wire("met3", (holder_x, vout_crossing), (holder_x, holder_y))
+stack(holder_x, holder_y, "met2", "met3")
 
 drawing.write(sys.argv[1])

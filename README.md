@@ -56,11 +56,11 @@ The same `.ci/run` passes every configuration of the leaves and the macro. The f
 
 | Block | Size | Picture |
 |---|---|---|
-| krest_idle, the macro | 373.15 x 426.83 um | `doc/layout_krest_idle.png` |
-| krest_amp | 162.31 x 265.25 um | `doc/layout_krest_amp.png` |
+| krest_idle, the macro | 377.63 x 426.83 um | `doc/layout_krest_idle.png` |
+| krest_amp | 166.79 x 274.45 um | `doc/layout_krest_amp.png` |
 | krest_pass | 122.37 x 93.69 um | `doc/layout_krest_pass.png` |
+| krest_buffer | 59.37 x 37.22 um | `doc/layout_krest_buffer.png` |
 | krest_divider | 57.47 x 426.83 um | `doc/layout_krest_divider.png` |
-| krest_buffer | 57.44 x 28.62 um | `doc/layout_krest_buffer.png` |
 | krest_bias | 44.34 x 67.25 um | `doc/layout_krest_bias.png` |
 
 The overshoot guard draws 1.35 mA at the typical corner when vout is held at 1.85 V from outside, and 1.05 mA (slow) to 2.06 mA (fast), while the supply current is 3.6 to 8.6 uA in all (bench guard_forced of `datasheet/curves.toml`, run by `make datasheet`). It adds 4.4 nA to the no-load ground current. The load_step_ring_mv row reads 0 mV because after the step vout no longer returns above its level at the step. The figure of model_agreement compares the model of `model/` with the whole circuit, both on the netlists above. The noise figure is the model's integral of ngspice's device noise plus the thermal noise of every res_xhigh_po, which the kit's model does not make in .noise. The datasheet, `doc/datasheet.rst`, gives every row at every corner and the main curves.
