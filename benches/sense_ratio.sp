@@ -4,7 +4,8 @@ Sense ratio of the drawn pass device
 * An ideal amplifier sets the gate so that the pass takes exactly the load.
 
 * sense drain levels in the regulator, vout plus the holder's offset, read
-* at each corner from the whole circuit at 1 mA and 50 mA (10 mOhm)
+* at each corner from the whole circuit at 1 mA and 50 mA (10 mOhm), with the
+* amplifier and the buffer as schematics and the other leaves extracted
 * corner              1 mA amp, buffer      50 mA amp, buffer
 * tt, 3.6 V           -0.7, -1.3 mV         +7.4, +7.1 mV
 * slow, 3.0 V         +0.7, +0.2 mV         +9.7, +9.9 mV

@@ -333,12 +333,11 @@ leaves extracted, for rows G4, G5 and P1 to P6.
        drain at vout. In the regulator the sense drains sit 0.8 to 1.1 V
        further from vin, and the ratio reads 0.70 to 0.91.
      - Moderate
-     - None built. Every design that uses the sense currents is simulated
-       with them as drawn, and the whole circuit's rows hold. A cascode
-       holding each drain at vout would need an amplifier in each
-       receiving block (design note 34).
-     - Rows ratio_buffer and ratio_amp of ``signoff/krest_pass.toml``,
-       open in ``signoff/pending``.
+     - Each receiving block holds its sense drain at vout's level, and
+       the ratios read 0.999 to 1.002 at 1 and 50 mA at every corner
+       (design notes 34 and 40).
+     - Rows ratio_buffer and ratio_amp of ``signoff/krest_pass.toml``, with
+       the drain levels that the regulator gives at each corner.
    * - P2
      - 2000 fingers of 4 x 0.5 um leak 368 nA at the fast corner with the
        gate at the buffer's highest level, more than the divider draws,
