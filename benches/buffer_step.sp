@@ -35,16 +35,18 @@ xamp_diode_floor floor_amp_sense floor_amp_sense 0 0 sky130_fd_pr__nfet_g5v0d10v
 vfloor_hold floor_vout 0 1.8
 
 .control
-save gate floor_gate vin
+set num_threads=1
+save gate floor_gate hold
 echo "buffer_step: operating point"
 op
 let floor_v = v(floor_gate)
 print floor_v
-* Park the floor copy's amp_out at the supply before the other analyses.
-* At 0.3 V its pass carries amperes, its sense holder sits in its short
-* state and holds the transient's time step near 10 ps.
-let supply_v = v(vin)
-alter vfloor dc = supply_v
+* Move the floor copy's amp_out to the level of the copy under test before
+* the other analyses. At 0.3 V its pass carries amperes, and at vin its
+* holder's nodes float, and either way the transient ran over 15 min instead of
+* 35 s.
+let hold_v = v(hold)
+alter vfloor dc = hold_v
 echo "buffer_step: gate pole"
 ac dec 20 1k 1g
 meas ac gain_dc find vdb(gate) at=1k
