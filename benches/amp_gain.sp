@@ -13,7 +13,7 @@ xbuffer_receiver buffer_source buffer_source 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=
 * amplifier under test
 vreference vref_source 0 1.2
 rreference vref_source vref 10k
-xdut vin 0 vref fb vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
+xdut vin 0 vref fb vout vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
 vout_hold vout 0 1.8
 isense vin sense_amp 1u
 cbuffer amp_out 0 100f

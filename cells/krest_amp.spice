@@ -1,6 +1,6 @@
 * Error amplifier
 
-.subckt krest_amp vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn
+.subckt krest_amp vin gnd vref fb vout vout_sense amp_out sense_amp amp_source amp_sink vcasn
 * tail bias diode, receives amp_sink
 xtd amp_sink amp_sink vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * tail, 2.5 x diode for 100 nA
@@ -54,8 +54,13 @@ xcc fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * current density, so both Vsg are equal at every load and nothing is drawn
 * at no load. In a short the reference has no headroom, the cascode turns
 * fully on and the drain falls to the receiver's level.
+* The reference draws its quarter from vout_sense, a port of its own that
+* the top ties to the pass drain. On the load side of the stability bench's
+* break, this draw of 1/4000 of the pass current closed a positive loop
+* through the load's 7 MOhm, and the probe at vout read a loop gain of
+* -2200 at DC while the probe at the gate read +17000.
 xhold_cascode sense_line sense_hold sense_amp sense_amp sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1.2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
-xhold_reference sense_hold sense_hold vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1.2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xhold_reference sense_hold sense_hold vout_sense vout_sense sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1.2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 xhold_copy sense_hold sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * sense receiver, 50 uA at full load
 xsense sense_line sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32

@@ -796,6 +796,20 @@ transistors, typical corner, 3 uA and 10 mOhm.
 
 The current limit moved the other way, as note 42 describes.
 
+Once both holders were drawn, the stability bench read a loop gain of
+-2200 at DC at every point with the probe at vout, while the probe at the
+gate read +17000 at the typical corner and 3 uA. Each holder's reference
+draws a quarter of its sense current from the level it holds, 1/4000 of
+the pass current in all. Tied to vout, that draw sat on the load side of
+the bench's break, where only the divider and the ideal load hold vout at
+DC, and it closed a positive loop there. Moving only the buffer's holder
+to the pass drain still read -5200. With both holders on the pass drain
+the probe at vout read +17000 as the gate did. The amplifier's holder
+therefore has a port of its own, vout_sense, and the top ties both holders
+to the pass drain. In the delivered regulator both are the same net, so
+only the loop analyses see the change. The extracted circuit then gave
+58.0 and 52.0 degrees at the typical corner, 3 uA and 10 mOhm.
+
 41. Amplifier gain at the fast and slow corners
 -----------------------------------------------
 

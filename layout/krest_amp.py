@@ -230,10 +230,10 @@ bands = [
         (1.5, -1, [(2.0, "edge_rise_mirror", "vin", "edge_rise_mirror"), (2.0, "edge_rise_mirror", "vin", "amp_out")]),
         (6.0, -1, [(4.0, "restore_diode", "vin", "restore_diode"), (4.0, "restore_diode", "vin", "restore_detect")]),
         (3.0, -1, [(6.0, "restore_mirror", "vin", "restore_mirror"), (6.0, "restore_mirror", "vin", "damp")])])]),
-    # sense drain holder, the cascode in a well on its source and the reference in a well on vout
+    # sense drain holder, the cascode in a well on its source and the reference in a well on vout_sense
     # xhold_cascode in eight fingers; xhold_reference in two
     Band(P, [("sense_amp", [(1.2, 1, [(4.0, "sense_hold", "sense_amp", "sense_line")] * 8)]),
-             ("vout", [(1.2, 1, [(4.0, "sense_hold", "vout", "sense_hold")] * 2)])]),
+             ("vout_sense", [(1.2, 1, [(4.0, "sense_hold", "vout_sense", "sense_hold")] * 2)])]),
     # sense receiver with the holder's copy at its centre, follower tail and the damping pair as ABBA halves
     # xsense in its four fingers about xhold_copy; xdt; xda and xdb in two fingers each
     Band(N, [("gnd", [
@@ -271,7 +271,7 @@ print("krest_amp: natural widths", [round(band.right, 1) for band in bands])
 for band in bands[1:]:
     band.width = WIDTH if band is not bands[1] else bands[0].frames[0][2]
 
-PORTS = {"vref": -1, "fb": -1, "amp_source": -1, "vcasn": -1, "amp_sink": 1, "sense_amp": 1, "amp_out": 0}
+PORTS = {"vref": -1, "fb": -1, "amp_source": -1, "vcasn": -1, "amp_sink": 1, "sense_amp": 1, "vout_sense": 1, "amp_out": 0}
 STRAPS = {"fold_out": ("cc", "top"), "amp_out": ("cd", "top"), "damp": ("cd", "bottom"), "vout": ("cc", "bottom")}
 NEAR_ROW = ["amp_out", "fold_out", "fold_diode", "mirror"]
 

@@ -261,5 +261,11 @@ wire("met4", (vout_riser, bridge_high - 1.0), (vout_riser, vout_crossing), (hold
 stack(holder_x, vout_crossing, "met3", "met4")
 wire("met3", (holder_x, vout_crossing), (holder_x, holder_y))
 stack(holder_x, holder_y, "met2", "met3")
+# vout to the amplifier's drain holder, down from the same crossing to its top edge
+reference_x = amp.pin("vout_sense")[0]
+print(f"krest_idle: vout_sense at {reference_x:.2f}, holder {holder_x:.2f}, riser {vout_riser:.2f}, "
+      f"amp_sink {sink_x:.2f}, sense_amp {amp.pin('sense_amp')[0]:.2f}, sink riser {SINK_RISER:.2f}")
+stack(reference_x, vout_crossing, "met2", "met4")
+wire("met2", (reference_x, vout_crossing), (reference_x, amp_box.top - 0.3))
 
 drawing.write(sys.argv[1])

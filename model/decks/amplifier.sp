@@ -16,7 +16,7 @@ voutput vout 0 1.8
 vbuffer_source buffer_source 0 0.6
 isense vin sense_amp 0
 xbias vin 0 vcasn amp_source amp_sink buffer_source krest_bias
-xamp vin 0 vref fb vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
+xamp vin 0 vref fb vout vout amp_out sense_amp amp_source amp_sink vcasn krest_amp
 
 .control
 set num_threads=1
