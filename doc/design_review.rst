@@ -8,8 +8,10 @@ first review, rows C1 to C5 from the second, and rows F1 to F6 from the
 review of the second frequency plan. Rows D1 to D5 come from the
 datasheet's runs (``make datasheet``) on the circuit with the drawn blocks
 extracted, rows G1 to G5 from the review of the third version of the
-plan (recovery, supply edges and the drawn remainder), and rows P1 to P6
-from the drawing of the pass device, the divider and the macro. A row whose
+plan (recovery, supply edges and the drawn remainder), rows P1 to P6
+from the drawing of the pass device, the divider and the macro, and rows V1
+and V2 from the minor findings of the fifth version's review that the
+repairs of the drawn macro cover. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
@@ -382,3 +384,31 @@ leaves extracted, for rows G4, G5 and P1 to P6.
      - They are removed now that the wiring between leaves is drawn and
        extracted (design note 39).
      - LVS of ``signoff/krest_idle_macro.toml``.
+   * - V1
+     - Holding the sense drains at vout takes each sense current down to
+       its share, up to 1/0.7 less than before. Every figure scaled by a
+       sense current moves with it: the damping tail and the light-load
+       margin (39.6 degrees at 3 uA with an ideal holder), the buffer's
+       pull-up at 50 mA, and the current limit's trip, which would rise
+       towards 290 mA and near the metal's 0.35 A at 70 C.
+     - Serious
+     - The damping follower's tail is 6.5 um wide instead of 2.8 um, and
+       the limit's chain is four devices instead of six, so that it trips
+       at 184 to 227 mA at 5.0 V over the corners. The holders' draw is
+       tied to the pass drain, so that the loop break at vout sees it on
+       the pass side (design notes 40 and 42).
+     - Rows phase_margin and phase_margin_gate at 72 points (least 53.3
+       and 52.0 degrees), load_step's rows, short_recovery, and
+       limit_trip_ma and limit_collapsed_ma at every corner.
+   * - V2
+     - The amplifier's no-load gain reads 52.9 dB at the slow corner and
+       41.5 dB at the fast one, below the plan's window of 54 to 62 dB.
+     - Minor
+     - None needed. At the fast corner the output cascode's impact
+       ionisation and the mirror's output device near saturation lower
+       the output resistance, and at the slow corner the pair's
+       transconductance is lower. The output error that the gain leaves is
+       at most 0.27 %, within its 0.5 % share of the error budget (design
+       note 41).
+     - The model's gain and offset at every corner (row model_agreement's
+       bench), and rows regulation and accuracy.
