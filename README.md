@@ -1,6 +1,6 @@
 # Kresta-idle
 
-Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. An overshoot guard discharges the output while it sits above regulation, supply-edge couplings carry the pass gate with 2 V/us supply steps, and a floating restoring drive keeps the damping capacitor from holding the loop after a full-load step. All five leaves are drawn and assembled into one macro of 373 x 427 um, every whole-circuit figure below is simulated with the five leaves extracted from their layouts, and the macro's own extraction confirms the regulation row at every corner.
+Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5 devices, for an always-on domain. It runs from 3.0 to 5.0 V over 0 to 70 C, draws under 2 uA at no load, and drives a 1 uF off-chip capacitor with 10 to 300 mOhm ESR. The 1.2 V reference is an input. An overshoot guard discharges the output while it sits above regulation, supply-edge couplings carry the pass gate with 2 V/us supply steps, and a floating restoring drive keeps the damping capacitor from holding the loop after a full-load step. All five leaves are drawn and assembled into one macro of 378 x 427 um with a LEF abstract, every whole-circuit figure below is simulated with the five leaves extracted from their layouts, and the macro's own extraction, with the wiring between the leaves, confirms the regulation, load-step and ground-current rows at every corner. Each sense drain is held at vout, so that each sense device carries a thousandth of the load, and a current limit trips near 200 mA.
 
 ```
  vin ──┬──────────────┬────────────────────────┬─────────────────────┐
@@ -83,9 +83,9 @@ make layout
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages of `requirements.txt` |
-| `make layout` | Draws the five leaves and the macro into `build/gds` from their scripts in `layout/`, and writes the extractions of the pass and the macro with their parallel fingers merged into `build/extracted` |
+| `make layout` | Draws the five leaves and the macro into `build/gds` from their scripts in `layout/`, writes the extractions of the pass and the macro with their parallel fingers merged into `build/extracted`, and writes the macro's LEF abstract into `build/lef/krest_idle.lef` |
 | `make run` | The main job: regulation, ground current, start-up, load step, stability and the model at the typical corner |
-| `make test` | The project's own tests, of the phase-margin measurement, the model, the datasheet scripts and the finger merge |
+| `make test` | The project's own tests, of the phase-margin and load-burst measurements, the model, the datasheet scripts, the finger merge and the LEF writer |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every row at every corner |
 | `make datasheet` | The datasheet's curves, simulated into `build/datasheet` and plotted into `doc/` |
 | `make rows` | The datasheet's table of every row at every corner, from the last `make signoff` or `.ci/run` |
@@ -103,8 +103,8 @@ The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it
 |---|---|---|---|
 | krest_idle | vin vout vref gnd | The regulator. krest_idle_core exposes the two loop-break points for the stability bench | |
 | krest_bias | vin gnd vcasn amp_source amp_sink buffer_source | Beta multiplier on res_xhigh_po with start-up, 42 nA core at the typical corner | extracted |
-| krest_amp | vin gnd vref fb vout amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes on a filtered gate line, uncascoded PMOS mirror, Cc, load-tracking damping Cd with a floating restoring drive, slew boosts, current limit, supply hold-off, supply-edge couplings and the overshoot guard on vout | extracted |
-| krest_buffer | vin gnd amp_out gate sense_buffer buffer_source | PMOS follower with NMOS shunt feedback, pull-up of static bias plus a share of the sense current | extracted |
+| krest_amp | vin gnd vref fb vout vout_sense amp_out sense_amp amp_source amp_sink vcasn | PMOS pair folded into NMOS sinks, NMOS cascodes on a filtered gate line, uncascoded PMOS mirror, Cc, load-tracking damping Cd with a floating restoring drive, slew boosts, current limit, supply hold-off, supply-edge couplings, the overshoot guard on vout, and the sense drain holder that reads the pass drain at vout_sense | extracted |
+| krest_buffer | vin gnd amp_out gate sense_buffer buffer_source vout | PMOS follower with NMOS shunt feedback, pull-up of static bias plus a share of the sense current, and the sense drain holder that reads the pass drain at vout | extracted |
 | krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices, all in fingers of 4 x 0.55 um | extracted, fingers merged |
 | krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | extracted |
 
