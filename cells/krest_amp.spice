@@ -81,13 +81,18 @@ xcd amp_out damp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * restoring drive
 * Once damp falls well below the follower's target, push about 1 uA into
-* damp and pull 0.83 of it from amp_out, so that Cd recharges in a few
-* microseconds without loading amp_out. The 0.17 uA left over damps the
-* swing of amp_out below its level. All of it scales with sense_amp, so it
-* is off at no load. The comparator has its own pair at sense_amp / 50,
-* because the follower's 40 nA nodes start from their no-load levels and
-* wake too late for the first swing. It trips once the target side carries
-* 0.8 of the tail, some 20 to 40 mV below the target in the step.
+* damp and pull 0.92 of it from amp_out, so that Cd recharges in a few
+* microseconds without loading amp_out. Keep the pull near 0.92 of the
+* push. What is left over crosses Cd into amp_out, where it damps the swing
+* of amp_out below its level at the fast corner but holds the gate above its
+* level at the slow one. With the amplifier's schematic in the load step,
+* a pull of 0.83 gave 89.6 mV of undershoot at slow and 10 mOhm, 0.92 gave
+* 63.0 mV, and 0.96 and 1.0 rang 12.0 and 19.0 mV at fast and 300 mOhm
+* against 7.3 mV at 0.92. All of it scales with sense_amp, so it is off at
+* no load. The comparator has its own pair at sense_amp / 50, because the
+* follower's 40 nA nodes start from their no-load levels and wake too late
+* for the first swing. It trips once the target side carries 0.8 of the
+* tail, some 20 to 40 mV below the target in the step.
 * pair, small on damp to keep its load off the node
 xrestore_pair_target restore_diode amp_sink restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrestore_pair_damp vin damp restore_source gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,9 +108,9 @@ xrestore_copy restore_detect restore_diode vin vin sky130_fd_pr__pfet_g5v0d10v5 
 xrestore_hold restore_detect amp_source gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * switch, off with restore_detect near ground
 xrestore_switch restore_common restore_detect gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* push and pull sinks, about sense_amp / 50 and 0.83 of it, 6 um long to match
+* push and pull sinks, about sense_amp / 50 and 0.92 of it, 6 um long to match
 xrestore_push_sink restore_mirror sense_line restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xrestore_pull_sink amp_out sense_line restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrestore_pull_sink amp_out sense_line restore_common gnd sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=6 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * push mirror into damp, 1 to 1
 * Keep the mirror small: a slow push lets the pull lead, and the pull, being
 * sense_amp-scaled, then drags amp_out down and the sense current up.

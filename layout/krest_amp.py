@@ -261,7 +261,7 @@ bands = [
                   (2.0, "restore_detect", "gnd", "restore_common")]),
         (3.75, 1, [(1.5, "sense_line", "gnd", "restore_source"), (1.2, "sense_line", "gnd", "restore_detect")]),
         (6.0, 1, [(2.4, "sense_line", "restore_common", "restore_mirror"),
-                  (2.0, "sense_line", "restore_common", "amp_out")])])]),
+                  (2.2, "sense_line", "restore_common", "amp_out")])])]),
     # cascode gate filter capacitor, three gates on gnd
     # xedge_filter_cap_a to _c
     Band(N, [("gnd", [(19.5, 1, [(17.5, "edge_cascode_gate", "gnd", "gnd")] * 3)])]),
