@@ -857,17 +857,18 @@ highest. At 3.0 V and the slow corner the pass runs out of gate drive near
      - Trip
      - Average once collapsed
    * - Typical
-     - 197.8 mA
-     - 173 mA
+     - 198.6 mA
+     - 202.2 mA
    * - Slow
-     - 183.8 mA
-     - 155 mA
+     - 184.1 mA
+     - 186.5 mA
    * - Fast
-     - 226.6 mA
-     - 208 mA
+     - 227.8 mA
+     - 229.9 mA
 
-Once the output has collapsed into a short the loop relaxes in bursts, and
-the supply current peaks at 766 to 828 mA for a few nanoseconds each
-time. The metal's 0.35 A is a limit on the average current, which stays
-below 210 mA, and the RMS current at the fast corner is 254 mA. These figures were run with the amplifier and the buffer as
-schematics and the other leaves extracted.
+The table comes from rows limit_trip_ma and limit_collapsed_ma on the
+five extracted leaves. Once the output has collapsed into a short the loop
+relaxes in bursts, and with the amplifier and the buffer as schematics the
+supply current peaked at 766 to 828 mA for a few nanoseconds each time,
+with an RMS current of 254 mA at the fast corner. The metal's 0.35 A is a
+limit on the average current, which stays below 230 mA.
