@@ -64,10 +64,12 @@ xhold_reference sense_hold sense_hold vout_sense vout_sense sky130_fd_pr__pfet_g
 xhold_copy sense_hold sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * sense receiver, 50 uA at full load
 xsense sense_line sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
-* follower tail, sense_amp / 54, clamped at one bias unit so that a
+* follower tail, sense_amp / 23, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
-* below about 2 mA of load the ratio sets the light-load margin, and it
-* was raised from / 100 when the drawn pass gave less sense current there
+* below about 2 mA of load the ratio sets the light-load margin. It was
+* raised from / 100 to / 54 when the drawn pass gave less sense current
+* there, and to / 23 when the held drains took each sense current down to
+* its share.
 xdt damp_clamp sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=7.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut

@@ -840,7 +840,7 @@ every corner in the datasheet and is no longer held to the window.
 --------------------------------------
 
 The current limit turns the pass off through a chain of devices that the
-buffer's sense current drives. With each sense finger carrying 1.4 times
+amplifier's sense current drives. With each sense finger carrying 1.4 times
 its share, the chain of six devices tripped near 200 mA. With the drains
 held each finger gives up to 1/0.7 less current, which the plan put at
 about 290 mA of trip, and near 350 mA at 70 C, the 0.35 A that the metal
@@ -858,17 +858,168 @@ highest. At 3.0 V and the slow corner the pass runs out of gate drive near
      - Average once collapsed
    * - Typical
      - 198.6 mA
-     - 202.2 mA
+     - 200.8 mA
    * - Slow
      - 184.1 mA
-     - 186.5 mA
+     - 185.1 mA
    * - Fast
      - 227.8 mA
-     - 229.9 mA
+     - 228.7 mA
 
 The table comes from rows limit_trip_ma and limit_collapsed_ma on the
-five extracted leaves. Once the output has collapsed into a short the loop
+five extracted leaves, in the sign-off run at commit 363e204. Once the output has collapsed into a short the loop
 relaxes in bursts, and with the amplifier and the buffer as schematics the
 supply current peaked at 766 to 828 mA for a few nanoseconds each time,
 with an RMS current of 254 mA at the fast corner. The metal's 0.35 A is a
 limit on the average current, which stays below 230 mA.
+
+43. Undershoot after the full-load step
+---------------------------------------
+
+The undershoot row grew from about 80 to 98 mV at the slow corner and
+10 mOhm while the leaves were repaired and drawn, and to 103 mV once the
+sense drains were held. The load-step bench was run at each commit that
+changed a cell, all blocks as schematics, slow corner, 10 mOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Undershoot
+   * - Before the repairs of the third version
+     - 55.6 mV
+   * - Wiring loads on the gate and fb
+     - 55.8 mV
+   * - Damping follower's tail at sense_amp / 100, Cd at 4 pF
+     - 70.7 mV
+   * - Overshoot guard
+     - 65.7 mV
+   * - Supply-edge couplings
+     - 65.9 mV
+   * - Floating restoring drive, pull at 0.83 of the push
+     - 80.0 mV
+   * - Pass device drawn at 4 x 0.55 um fingers
+     - 84.3 mV
+   * - Sense drains held at vout
+     - 88.7 mV
+
+The damping follower's tail sets the light-load margin, so its share is
+not given back. The restoring drive's share comes from what its push and
+pull leave over. A probe source in series with each device on amp_out
+and with the push into the damp node gave the charges from the step to the
+lowest output, on the schematics at the slow corner and 10 mOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge into the node, pC
+     - Pull 0.83
+     - Pull 0.92
+     - Drive off
+   * - Push into damp
+     - 2.36
+     - 2.51
+     - 0.00
+   * - Cd into amp_out
+     - 2.46
+     - 2.59
+     - 1.95
+   * - Pull sink from amp_out
+     - -1.87
+     - -2.22
+     - 0.00
+   * - Output cascode xc2 from amp_out
+     - -1.16
+     - -0.93
+     - -7.11
+   * - Mirror xm2a into amp_out
+     - 0.50
+     - 0.49
+     - 5.26
+   * - Time of the lowest output after the step
+     - 5.8 us
+     - 5.5 us
+     - past 60 us
+   * - Undershoot
+     - 88.7 mV
+     - 62.2 mV
+     - 79.1 mV
+
+With a pull of 0.83 the push that Cd carries into amp_out exceeds the pull
+by 0.59 pC before the lowest output, and the amplifier has to sink it
+through its output cascode, which needs fb further below vref. The output
+falls for 0.3 us longer and 26 mV further. With the pull at 0.92 the
+excess is 0.38 pC. Without the drive Cd holds fb low for the whole window
+(note 28), and the output is still falling at 60 us. The pull sink was
+widened from 2.0 to 2.2 um, 0.92 of the push. On the schematic amplifier
+pulls of 0.96 and 1.0 rang 12.0 and 19.0 mV at the fast corner and
+300 mOhm against 7.3 mV at 0.92, since the drive then takes more from
+amp_out than Cd gives it, so 0.92 was kept.
+
+On the five extracted leaves the undershoot row reads as below, before
+the change with the drains held and after it in the sign-off run at
+commit 363e204. The ring row reads 0 mV at every point in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 10 and 300 mOhm
+     - Pull 0.83
+     - Pull 0.92
+   * - Typical
+     - not run
+     - 77.7 and 72.4 mV
+   * - Slow
+     - 103.2 and 100.5 mV
+     - 74.9 and 65.1 mV
+   * - Fast
+     - not run
+     - 69.5 and 64.7 mV
+
+44. Output walk over a load burst
+---------------------------------
+
+After each release of a 0 to 50 mA pulse the output rises some 60 mV, and
+only the overshoot guard and the divider bring it down again. The guard
+sinks about 1 to 2 mA once amp_out nears vin and stops near its threshold,
+a few millivolts above regulation. With pulses 50 us wide every 200 us,
+each next pulse can start while the output is still above its no-load
+level, and the row load_burst_walk_mv reads the largest distance of the
+output from its no-load level at the start of each pulse and one period
+after the last, against 9 mV.
+
+The first bench started the regulator on a 100 us supply ramp and began
+the burst 1.2 ms later. After a start-up the guard leaves the output a few
+millivolts above its DC level for milliseconds, so the level before the
+burst was itself high and moved with the corner. The bench now starts from
+the no-load operating point with the supply up and begins the burst two
+periods later. The DC level is the lowest level that the output settles to
+at no load, so the walk read from it is not smaller than from a level left
+by a start-up. At the slow corner and 10 mOhm, with the pull at 0.83 of the
+push, the walk read 5.35 mV from the start-up and 6.85 mV from the
+operating point.
+
+The bench holds the transient step to 20 ns, because the guard discharges
+the output in steps whose timing moves with a coarser one (the deck gives
+the figures). With the pull at 0.92 (note 43) the walk reads as below, on
+the five extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 mOhm
+     - 300 mOhm
+   * - Typical
+     - 2.55 mV
+     - 2.75 mV
+   * - Slow
+     - 5.52 mV
+     - 7.55 mV
+   * - Fast
+     - 0.63 mV
+     - 0.75 mV
+
+The figures come from the sign-off run at commit 363e204. The slow corner
+at 300 mOhm keeps 1.45 mV of the 9 mV, and nothing in the circuit was
+changed for this row.

@@ -10,13 +10,15 @@ datasheet's runs (``make datasheet``) on the circuit with the drawn blocks
 extracted, rows G1 to G5 from the review of the third version of the
 plan (recovery, supply edges and the drawn remainder), rows P1 to P6
 from the drawing of the pass device, the divider and the macro, and rows V1
-and V2 from the minor findings of the fifth version's review that the
+to V3 from the minor findings of the fifth version's review that the
 repairs of the drawn macro cover. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
 commit 69fe365 for the rows up to G3 and at commit 5d34738, with all five
-leaves extracted, for rows G4, G5 and P1 to P6.
+leaves extracted, for rows G4, G5 and P1 to P6. Rows V1 to V3 cite the
+runs of ``signoff/krest_idle.toml`` and ``signoff/krest_pass.toml`` at
+commit 363e204, both of which passed.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +414,12 @@ leaves extracted, for rows G4, G5 and P1 to P6.
        note 41).
      - The model's gain and offset at every corner (row model_agreement's
        bench), and rows regulation and accuracy.
+   * - V3
+     - The no-load budget must count the sense drain holders, which are
+       new devices in the amplifier and the buffer.
+     - Minor
+     - None needed. Each holder's reference draws a quarter of its sense
+       current, which is some 0.05 nA at no load, and the no-load ground
+       current reads 0.969 uA at the typical corner against 2 uA.
+     - Row ground_current, and macro_ground_current of
+       ``signoff/krest_idle_macro.toml`` at every corner.

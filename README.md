@@ -23,36 +23,39 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 5d34738, made by `.ci/run` on a clean clone, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. All five leaves are simulated from their extracted layouts, the pass device's 2000 fingers merged into one device of m fingers. The worst corner is named.
+Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 363e204, which passed, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. All five leaves are simulated from their extracted layouts, the pass device's 2000 fingers merged into one device of m fingers. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| regulation_typical, output error | at most 3 % | 0.229 % | tt | layout | met |
-| regulation, output error | at most 3 % | 0.270 % | fast | layout | met |
-| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.16 % | slow | layout | met |
-| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.25 % and -1.24 % | slow | layout | met |
+| regulation_typical, output error | at most 3 % | 0.225 % | tt | layout | met |
+| regulation, output error | at most 3 % | 0.291 % | fast | layout | met |
+| accuracy, 30 mismatch samples, 3 sigma | at most 3 % | 1.46 % | slow | layout | met |
+| accuracy_high and accuracy_low, signed, 3 sigma | within 3 % | +1.56 % and -1.54 % | slow | layout | met |
 | ground_current, no load | at most 2 uA | 0.969 uA | tt | layout | met |
-| dropout, 50 mA | at most 20 mV | 0.82 mV | slow | layout | met |
-| phase_margin, probe at vout, 24 points | at least 45 deg | 51.1 deg | tt, 3 uA, 10 mOhm | layout | met |
-| phase_margin_gate, probe at the pass gate | at least 45 deg | 48.3 deg | tt, 3 uA, 10 mOhm | layout | met |
+| dropout, 50 mA | at most 20 mV | 0.81 mV | slow | layout | met |
+| phase_margin, probe at vout, 72 points | at least 45 deg | 53.3 deg | tt, 1 uA, 10 mOhm | layout | met |
+| phase_margin_gate, probe at the pass gate | at least 45 deg | 52.0 deg | tt, 3 uA, 10 mOhm | layout | met |
 | buffer_stability, gate overshoot | at most 20 % | 0.29 % | fast, 50 mA | layout | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 98.2 mV | slow, 10 mOhm | layout | met |
-| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 63.7 mV | slow, 10 mOhm | layout | met |
+| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 77.7 mV | tt, 10 mOhm | layout | met |
+| overshoot, 50 to 0 mA in 1 us | at most 150 mV | 66.5 mV | slow, 10 mOhm | layout | met |
 | load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout | met |
-| load_step_settle_us, into 18 mV after the step | at most 100 us | 38.8 us | slow, 300 mOhm | layout | met |
-| release_left_mv, 1 ms after the 50 to 0 mA release | at most 27 mV | 0.58 mV | fast, 10 mOhm | layout | met |
-| line_rise_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 28.7 mV | slow, 10 mA | layout | met |
-| line_dip_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 42.5 mV | fast, 10 mA | layout | met |
-| line_left_mv, 1 ms after the rising supply edge | at most 27 mV | 3.7 mV | fast, no load | layout | met |
-| startup_settling, 100 us ramp | at most 1000 us | 534 us | slow, 36 Ohm | layout | met |
-| startup_overshoot | at most 5 % | 1.10 % | fast, no load | layout | met |
+| load_step_settle_us, into 18 mV after the step | at most 100 us | 32.0 us | slow, 300 mOhm | layout | met |
+| release_left_mv, 1 ms after the 50 to 0 mA release | at most 27 mV | 2.41 mV | slow, 300 mOhm | layout | met |
+| load_burst_walk_mv, after 20 full-load pulses | at most 9 mV | 7.55 mV | slow, 300 mOhm | layout | met |
+| line_rise_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 22.8 mV | slow, 10 mA | layout | met |
+| line_dip_mv, 3.0 to 5.0 V in 1 us and back | at most 150 mV | 44.5 mV | fast, 10 mA | layout | met |
+| line_left_mv, 1 ms after the rising supply edge | at most 27 mV | 3.3 mV | fast, no load | layout | met |
+| startup_settling, 100 us ramp | at most 1000 us | 532 us | slow, 36 Ohm | layout | met |
+| startup_overshoot | at most 5 % | 1.58 % | fast, no load | layout | met |
 | bias_startup, core current | at least 10 nA | 33.3 nA | slow | layout | met |
 | short_recovery, after a 200 us short | at most 1000 us | 352 us | slow, 36 Ohm | layout | met |
+| limit_trip_ma, load at which vout falls 5 %, 5.0 V | 100 to 350 mA | 184 to 228 mA | slow and fast | layout | met |
+| limit_collapsed_ma, supply current into a short, 5.0 V | at most 350 mA | 229 mA | fast | layout | met |
 | model_agreement, DC output error | at most 5 mV | 0.008 mV | fast | model | met |
 | noise, stretch, 10 Hz to 100 kHz at 10 mA | at most 300 uVrms | 108 uVrms | slow | model | met |
-| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 41.1 dB | slow | layout | met |
+| psrr, stretch, 1 kHz at 10 mA | at least 40 dB | 41.2 dB | slow | layout | met |
 
-The same `.ci/run` passes every configuration of the leaves and the macro. The five leaves and the macro pass DRC and LVS, the three planted faults of the whole circuit and the layout fault of the bias are caught, and the macro's own extraction, with the wiring between the leaves, reads 0.135 % (tt), 0.229 % (slow) and 0.273 % (fast) in its row macro_regulation at no load and 50 mA against 3 %. The pass device's own rows, the sense ratio at 1 and 50 mA, read 0.70 to 0.91 against 0.9 to 1.1 and are open in `signoff/pending` (design note 34). The divider's ratio reads -0.18 to +0.26 % at 3 sigma against 0.5 %.
+`signoff run signoff/krest_idle_macro.toml` at the same commit passes on the macro's own extraction, with the wiring between the leaves. Its rows read, worst over the corners and both ESR limits: macro_regulation 0.263 % (fast) against 3 %, macro_undershoot 87.9 mV (slow, 10 mOhm) and macro_overshoot 69.4 mV (slow, 10 mOhm) against 150 mV, macro_ring 0 mV against 15 mV, and macro_ground_current 0.969 uA at tt against 2 uA, with 0.774 uA (slow) and 1.330 uA (fast) printed. Its lef check passes on the LEF abstract that `make layout` writes. The five leaves pass DRC, LVS and their own rows in their own configurations: the sense ratios of the pass device read 0.999 to 1.002 against 0.9 to 1.1 at 1 and 50 mA at every corner, with the drain levels that the regulator gives there, and the divider's ratio reads -0.18 to +0.26 % at 3 sigma against 0.5 %. The three planted faults of the whole circuit and the layout fault of the bias are caught.
 
 | Block | Size | Picture |
 |---|---|---|
