@@ -96,7 +96,7 @@ gain-corners: layout
 	for corner in tt slow fast; do $(SIM) stability --corner $$corner --at esr=0.01 --at iload=0 | grep amp_gain_db; done
 
 floor-slow: layout
-	$(SIM) buffer_step --corner slow --at iload=0.05 | grep floor_v
+	$(SIM) buffer_floor --corner slow | grep floor_v
 
 # crossings of the specification's ranges: slow devices hot at high supply, fast devices cold at low supply
 crossings: layout

@@ -3,7 +3,7 @@ Buffer step at load bias
 * A log-domain servo sets amp_out at the operating point so that the pass
 * carries iload plus the divider's 250 nA; its 1 F capacitor freezes it in
 * .ac and .tran, so the servo plays no part in the measured response.
-* A second buffer with amp_out held at 0.3 V gives the gate floor.
+* The gate floor is in benches/buffer_floor.sp.
 
 * supply
 vsup vin 0 {vdd}
@@ -25,28 +25,11 @@ xpass vin gate vout sense_buffer sense_amp krest_pass
 xamp_diode sense_amp sense_amp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vout_hold vout 0 1.8
 
-* floor copy, amp_out at its lowest
-vfloor floor_drive 0 0.3
-rfloor floor_drive floor_amp 1k
-ibias_floor vin floor_bias 20n
-xbuf_floor vin 0 floor_amp floor_gate floor_sense floor_bias floor_vout krest_buffer
-xpass_floor vin floor_gate floor_vout floor_sense floor_amp_sense krest_pass
-xamp_diode_floor floor_amp_sense floor_amp_sense 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vfloor_hold floor_vout 0 1.8
-
 .control
 set num_threads=1
-save gate floor_gate hold
+save gate hold
 echo "buffer_step: operating point"
 op
-let floor_v = v(floor_gate)
-print floor_v
-* Move the floor copy's amp_out to the level of the copy under test before
-* the other analyses. At 0.3 V its pass carries amperes, and at vin its
-* holder's nodes float, and either way the transient ran over 15 min instead of
-* 35 s.
-let hold_v = v(hold)
-alter vfloor dc = hold_v
 echo "buffer_step: gate pole"
 ac dec 20 1k 1g
 meas ac gain_dc find vdb(gate) at=1k

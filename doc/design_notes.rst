@@ -1023,3 +1023,21 @@ the five extracted leaves.
 The figures come from the sign-off run at commit 363e204. The slow corner
 at 300 mOhm keeps 1.45 mV of the 9 mV, and nothing in the circuit was
 changed for this row.
+
+45. Run time of the buffer step bench
+-------------------------------------
+
+The buffer step bench carried a second buffer and pass with amp_out at
+0.3 V, whose operating point gives the gate floor. With that copy at
+0.3 V during the transient its pass carried amperes, and with its amp_out
+at vin the holders' nodes floated, and each held the transient's time
+step down. Moved to the level of the copy under test, it still held the
+step at the fast corner: one of the six runs took 12 to 15 min, at no
+load in one sign-off run and at 50 mA in another, against 2 to 20 s for
+the rest. Run alone, the fast corner's deck at no load took 10 s and
+the one at 50 mA ran over 5 min, when it was stopped. Without the copy the fast corner's run at 50 mA takes 2 s, and the
+six runs of ``signoff/krest_buffer.toml`` take 16 s together. The floor
+is now read by a bench of its own, ``benches/buffer_floor.sp``, which only
+solves the operating point. The gate overshoot at the fast corner and
+50 mA reads 0.277 % without the copy against 0.291 % with it, since the
+copy's nodes changed the transient's time steps.

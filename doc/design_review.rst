@@ -69,7 +69,7 @@ commit 363e204, both of which passed.
      - The follower's n-well is tied to its source. The pass is 8 mm at
        0.5 um and carries 50 mA at ss, 0 C and 3.0 V with its gate near
        1.63 V, above the buffer's floor (design notes 5 and 14).
-     - Row dropout, figures dropout.gate_v and buffer_step.floor_v.
+     - Row dropout, figures dropout.gate_v and buffer_floor.floor_v.
    * - R5
      - Weak-inversion sinks and mirrors would add 1.9 % of output error
        at 3 sigma.

@@ -35,7 +35,7 @@ Every figure below comes from one run of `signoff run signoff/krest_idle.toml` a
 | dropout, 50 mA | at most 20 mV | 0.81 mV | slow | layout | met |
 | phase_margin, probe at vout, 72 points | at least 45 deg | 53.3 deg | tt, 1 uA, 10 mOhm | layout | met |
 | phase_margin_gate, probe at the pass gate | at least 45 deg | 52.0 deg | tt, 3 uA, 10 mOhm | layout | met |
-| buffer_stability, gate overshoot | at most 20 % | 0.29 % | fast, 50 mA | layout | met |
+| buffer_stability, gate overshoot | at most 20 % | 0.28 % | fast, 50 mA | layout | met |
 | undershoot, 0 to 50 mA in 1 us | at most 150 mV | 77.7 mV | tt, 10 mOhm | layout | met |
 | overshoot, 50 to 0 mA in 1 us | at most 150 mV | 66.5 mV | slow, 10 mOhm | layout | met |
 | load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout | met |
