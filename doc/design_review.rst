@@ -17,8 +17,9 @@ figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
 commit 69fe365 for the rows up to G3 and at commit 5d34738, with all five
 leaves extracted, for rows G4, G5 and P1 to P6. Rows V1 to V3 cite the
-runs of ``signoff/krest_idle.toml`` and ``signoff/krest_pass.toml`` at
-commit 363e204, both of which passed.
+runs of ``signoff/krest_idle.toml`` and ``signoff/krest_pass.toml`` that
+``.ci/run`` made on a clean clone at commit de1ecb8, both of which
+passed.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ Kresta-idle is a 1.8 V, 50 mA low-dropout regulator, hard IP on SKY130 g5v0d10v5
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/krest_idle.toml` at commit 363e204, which passed, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. All five leaves are simulated from their extracted layouts, the pass device's 2000 fingers merged into one device of m fingers. The worst corner is named.
+Every figure below comes from the run of `signoff run signoff/krest_idle.toml` that `.ci/run` made on a clean clone with an empty HOME at commit de1ecb8, which passed, at the three locked corners: tt at 3.6 V and 27 C, slow (ss) at 3.0 V and 0 C, fast (ff) at 5.0 V and 70 C. All five leaves are simulated from their extracted layouts, the pass device's 2000 fingers merged into one device of m fingers. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ make layout
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 17 minutes on 8 cores, of which the whole circuit's rows took 15.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 25 minutes on 8 cores, of which the whole circuit's rows took 20.
 
 ## Blocks
 
