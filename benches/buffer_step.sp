@@ -27,7 +27,7 @@ vout_hold vout 0 1.8
 
 .control
 set num_threads=1
-save gate hold
+save gate
 echo "buffer_step: operating point"
 op
 echo "buffer_step: gate pole"
