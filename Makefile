@@ -98,9 +98,13 @@ gain-corners: layout
 floor-slow: layout
 	$(SIM) buffer_floor --corner slow | grep floor_v
 
-# crossings of the specification's ranges: slow devices hot at high supply, fast devices cold at low supply
+# crossings of the specification's ranges: slow devices hot at high supply, fast devices cold at low
+# supply, and slow devices hot at low supply at light loads, on the leaves and on the macro
+LIGHT = 0,1e-6,1.5e-6,2e-6,2.5e-6,3e-6,4e-6
 crossings: layout
 	$(SIM) regulation --corner slow --at vdd=5.0 --at temp=70 --samples 0
 	$(SIM) stability --corner slow --at vdd=5.0 --at temp=70 --at esr=0.01,0.3 --at iload=0,0.05
 	$(SIM) regulation --corner fast --at vdd=3.0 --at temp=0 --samples 0
 	$(SIM) stability --corner fast --at vdd=3.0 --at temp=0 --at esr=0.01,0.3 --at iload=0,0.05
+	$(SIM) stability --corner slow --at vdd=3.0 --at temp=70 --at esr=0.01,0.3 --at iload=$(LIGHT) -j 4
+	signoff sim signoff/krest_idle_macro.toml macro_stability --corner slow --at vdd=3.0 --at temp=70 --at esr=0.01,0.3 --at iload=$(LIGHT),1.75e-6,2.25e-6 -j 4

@@ -66,11 +66,14 @@ xhold_copy sense_hold sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 a
 xsense sense_line sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
 * follower tail, sense_amp / 23, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
-* below about 2 mA of load the ratio sets the light-load margin. It was
-* raised from / 100 to / 54 when the drawn pass gave less sense current
-* there, and to / 23 when the held drains took each sense current down to
-* its share.
+* from about 10 uA to 2 mA of load the ratio sets the margin
 xdt damp_clamp sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=7.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* tail floor, 70 to 140 pA, 1/107 of the edge replica's bias
+* Near 2 uA of load sense_amp / 23 alone leaves the damping too weak for
+* the crossover, worst with slow devices at 3.0 V and 70 C. The floor lifts
+* that margin and adds little to the tail from about 10 uA up, where more
+* tail costs margin.
+xdamp_floor damp_clamp edge_replica gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdc damp_tail amp_source damp_clamp gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * pair in weak inversion, so that G_d is the tail over 2 n Ut
 xda damp_diode amp_sink damp_tail gnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1041,3 +1041,91 @@ is now read by a bench of its own, ``benches/buffer_floor.sp``, which only
 solves the operating point. The gate overshoot at the fast corner and
 50 mA reads 0.277 % without the copy against 0.291 % with it, since the
 copy's nodes changed the transient's time steps.
+
+46. Light-load margin with slow devices at 3.0 V and 70 C
+----------------------------------------------------------
+
+The stability rows run at the three sign-off corners, and the crossings
+target ran the slow devices only at 5.0 V and 70 C, at no load and 50 mA.
+With slow devices and passives at 3.0 V and 70 C, the macro's own
+extraction read the least margin near 2 uA. The bench ``macro_stability``
+opens the loop at vout in a copy of the macro's netlist, with the pass
+drain and both sense drain holders' references on the driver side. The
+five leaf extractions without the wiring between them read 46.0 degrees at
+2 uA and 10 mOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, 10 mOhm
+     - Margin on the macro before
+     - Margin with the tail floor
+   * - 0
+     - 80.1 degrees
+     - 82.5 degrees
+   * - 1 uA
+     - 50.0 degrees
+     - 72.1 degrees
+   * - 1.5 uA
+     - 45.5 degrees
+     - 69.1 degrees
+   * - 2 uA
+     - 44.4 degrees
+     - 67.5 degrees
+   * - 2.5 uA
+     - 45.4 degrees
+     - 67.1 degrees
+   * - 4 uA
+     - 53.0 degrees
+     - 69.1 degrees
+
+Near 2 uA the damping follower's tail, sense_amp / 23, carries about
+53 pA, and the damping is then too weak for the crossover near 1.3 kHz.
+Just above the crossover the loop's phase fell to about -150 degrees
+near 3 kHz. A wider tail mirror helps there but costs margin from 30 uA to
+1 mA, where the tail already has more than the loop wants. On the macro
+at 2 uA, 7.5, 8.5 and 10.5 um in place of 6.5 um gave 46.8, 49.2 and
+54.3 degrees. On the five leaves at the sign-off corners, 8.5 um took the
+margin at the fast corner and 300 uA from 56.8 to 48.7 degrees, and
+9.5 um to 45.9 degrees, so neither was kept.
+
+The load dependence that the loop wants is a floor under the
+proportional tail. An ideal current from the tail's clamp node to ground,
+in a scratch copy of the macro's netlist at the slow devices, 3.0 V and
+70 C, gave the least margin from 1 to 4 uA as below, while the margins at
+100 uA to 1 mA at the three sign-off corners moved by less than
+1.5 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ideal floor
+     - Least margin, 1 to 4 uA
+     - Margin at no load
+   * - 30 pA
+     - 57.3 degrees
+     - 83.3 degrees
+   * - 60 pA
+     - 64.9 degrees
+     - 82.9 degrees
+   * - 120 pA
+     - 73.1 degrees
+     - 78.1 degrees
+
+In transistors the floor is a 0.5/20 um NMOS whose gate sits on the edge
+detector's replica bias, 8/3 um at about 10 nA, so that it copies about
+1/107 of it. It carries 69 pA at the slow devices and 70 C, 74 pA at the
+slow corner, 99 pA at the typical corner and 137 pA at the fast one. A
+1/10 um copy carried 270 pA and took the no-load margin at the slow
+devices and 70 C to 62.7 degrees, and a 0.5/10 um copy failed to find an
+operating point at the typical corner and 300 uA. The floor drains from
+the node between the tail mirror and its clamp, so the clamp still bounds
+the whole tail in a short or a start-up. The figures with the floor in the
+table above come from ``signoff sim`` of ``macro_stability`` with the
+amplifier redrawn.
+
+Before the floor, ``signoff sim`` of the stability bench read
+102.6 degrees at the typical corner and 300 uA, from an operating point at which the amplifier's gain
+read 21.5 dB against 54.7 dB at the loads beside it. The macro's own
+extraction read 57.1 degrees at that point, and with the floor the leaves
+read 57.2 degrees with the usual gain.

@@ -165,7 +165,8 @@ bands = [
     # the cascode gate filter xedge_filter, in a well of its own on vcasn between the pair and the sinks
     Band(P, [("vcasn", [(20.0, -1, [(0.5, "gnd", "vcasn", "edge_cascode_gate")])])]),
     # sinks interdigitated about their diode, with the boost and hold-off stacks on one gate bar
-    # xbr1 to xbr4, xs1a xs2a xs1b xs2b xsd xs2c xs1c xs2d xs1d, xhn3 to xhn1, xdc; xln1 to xln4; xdn1 xdn2
+    # xbr1 to xbr4, xs1a xs2a xs1b xs2b xsd xs2c xs1c xs2d xs1d, xhn3 to xhn1, xdc, xdamp_floor;
+    # xln1 to xln4; xdn1 xdn2
     Band(N, [("gnd", [
         (20.0, 1, [GND_DUMMY, (0.5, "amp_source", "br1", "boost_up"), (0.5, "amp_source", "br1", "br2"),
                    (0.5, "amp_source", "br3", "br2"), (0.5, "amp_source", "br3", "gnd"),
@@ -174,7 +175,7 @@ bands = [
                    (0.5, "amp_source", "gnd", "hn2"), (0.5, "amp_source", "hn1", "hn2"),
                    (0.5, "amp_source", "hn1", "hold_sense"), (0.5, "amp_source", "damp_clamp", "damp_tail"),
                    (0.5, "amp_source", "gnd", "edge_fall_mirror"), (0.5, "amp_source", "gnd", "restore_detect"),
-                   GND_DUMMY]),
+                   (0.5, "edge_replica", "gnd", "damp_clamp"), GND_DUMMY]),
         (20.0, 1, [GND_DUMMY, (0.5, "sense_line", "ln1", "limit_gate"), (0.5, "sense_line", "ln1", "ln2"),
                    (0.5, "sense_line", "ln3", "ln2"), (0.5, "sense_line", "ln3", "gnd"), GND_DUMMY]),
         (20.0, 1, [(1.0, "gnd", "gnd", "gnd"), (1.0, "copy_diode", "gnd", "copy_diode"),
