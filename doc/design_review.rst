@@ -11,15 +11,16 @@ extracted, rows G1 to G5 from the review of the third version of the
 plan (recovery, supply edges and the drawn remainder), rows P1 to P6
 from the drawing of the pass device, the divider and the macro, and rows V1
 to V3 from the minor findings of the fifth version's review that the
-repairs of the drawn macro cover. A row whose
+repairs of the drawn macro cover, and row X1 from a crossing of the
+specification's ranges on the macro's extraction. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
 commit 69fe365 for the rows up to G3 and at commit 5d34738, with all five
-leaves extracted, for rows G4, G5 and P1 to P6. Rows V1 to V3 cite the
-runs of ``signoff/krest_idle.toml`` and ``signoff/krest_pass.toml`` that
-``.ci/run`` made on a clean clone at commit de1ecb8, both of which
-passed.
+leaves extracted, for rows G4, G5 and P1 to P6. Rows V1 to V3 and X1 cite
+the runs of ``signoff/krest_idle.toml``, ``signoff/krest_pass.toml`` and
+``signoff/krest_idle_macro.toml`` that ``.ci/run`` made on a clean clone at
+commit 2d44420, all of which passed.
 
 .. list-table::
    :header-rows: 1
@@ -397,11 +398,11 @@ passed.
      - Serious
      - The damping follower's tail is 6.5 um wide instead of 2.8 um, and
        the limit's chain is four devices instead of six, so that it trips
-       at 184 to 227 mA at 5.0 V over the corners. The holders' draw is
+       at 184 to 228 mA at 5.0 V over the corners. The holders' draw is
        tied to the pass drain, so that the loop break at vout sees it on
        the pass side (design notes 40 and 42).
-     - Rows phase_margin and phase_margin_gate at 72 points (least 53.3
-       and 52.0 degrees), load_step's rows, short_recovery, and
+     - Rows phase_margin and phase_margin_gate at 72 points (least 55.0
+       and 71.0 degrees), load_step's rows, short_recovery, and
        limit_trip_ma and limit_collapsed_ma at every corner.
    * - V2
      - The amplifier's no-load gain reads 52.9 dB at the slow corner and
@@ -424,3 +425,9 @@ passed.
        current reads 0.969 uA at the typical corner against 2 uA.
      - Row ground_current, and macro_ground_current of
        ``signoff/krest_idle_macro.toml`` at every corner.
+   * - X1
+     - With slow devices at 3.0 V and 70 C the macro's margin read
+       44.4 degrees at 2 uA, where the damping tail is weakest.
+     - Minor
+     - A 70 to 140 pA tail floor (design note 46).
+     - Row macro_phase_margin_slow_hot, and ``make crossings``.
