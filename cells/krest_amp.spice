@@ -66,7 +66,7 @@ xhold_copy sense_hold sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 a
 xsense sense_line sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=46.32 ps=46.32
 * follower tail, sense_amp / 23, clamped at one bias unit so that a
 * short or start-up cannot make the damping outweigh amp_out's drive;
-* from about 10 uA to 2 mA of load the ratio sets the margin
+* from about 10 uA to 2 mA of load the ratio sets the margin.
 xdt damp_clamp sense_line gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=7.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * tail floor, 70 to 140 pA, 1/107 of the edge replica's bias
 * Near 2 uA of load sense_amp / 23 alone leaves the damping too weak for
