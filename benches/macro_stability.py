@@ -13,6 +13,7 @@ PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 PORTS = ["vin", "vout", "vref", "gnd"]
 OPEN_PORTS = ["vin", "vout", "pass_drain", "vref", "gnd"]
+HELD = {"vout": 1.8, "xcore_fb": 1.2, "gnd": 0.0}
 
 
 class MacroNetlistError(Exception):
@@ -73,7 +74,7 @@ def open_loop(text, name="krest_idle"):
     return "\n".join(output) + "\n", [device for device, _ in moved]
 
 
-def divider_guesses(text, name="krest_idle_open", levels=None):
+def divider_guesses(text, name="krest_idle_open"):
     """Nodesets for the inner nets of the macro's res_xhigh_po divider.
 
     The macro's extraction names no net between the divider's units, and
@@ -81,7 +82,6 @@ def divider_guesses(text, name="krest_idle_open", levels=None):
     fall into. Every net joined to vout through res_xhigh_po units alone gets
     the level that the units' lengths divide it to, with vout, fb and gnd held.
     """
-    levels = levels or {"vout": 1.8, "xcore_fb": 1.2, "gnd": 0.0}
     lines = joined_lines(text)
     inside, units = False, []
     for line in lines:
@@ -108,14 +108,14 @@ def divider_guesses(text, name="krest_idle_open", levels=None):
     free, stack = set(), ["vout", "xcore_fb"]
     while stack:
         for other, _ in neighbours.get(stack.pop(), []):
-            if other not in levels and other not in free:
+            if other not in HELD and other not in free:
                 free.add(other)
                 stack.append(other)
     if not free:
         raise MacroNetlistError("no divider net found beside vout and fb")
 
     # levels by the units' conductances, relaxed a fixed number of sweeps
-    voltage = dict(levels)
+    voltage = dict(HELD)
     voltage.update({net: 0.0 for net in free})
     for _ in range(2000):
         for net in sorted(free):
