@@ -11,8 +11,9 @@ extracted, rows G1 to G5 from the review of the third version of the
 plan (recovery, supply edges and the drawn remainder), rows P1 to P6
 from the drawing of the pass device, the divider and the macro, and rows V1
 to V3 from the minor findings of the fifth version's review that the
-repairs of the drawn macro cover, and row X1 from a crossing of the
-specification's ranges on the macro's extraction. A row whose
+repairs of the drawn macro cover, row X1 from a crossing of the
+specification's ranges on the macro's extraction, and rows X2 and X3 from
+the datasheet's conditions. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
@@ -431,3 +432,29 @@ commit 2d44420, all of which passed.
      - Minor
      - A 70 to 140 pA tail floor (design note 46).
      - Row macro_phase_margin_slow_hot, and ``make crossings``.
+   * - X2
+     - The undershoot rows step the load 1.1 ms after start-up, while the
+       damp node, with a tail of 70 to 140 pA at no load, still drifts for
+       some 30 ms, from 4.48 V to 3.94 V at the fast corner. Stepped from
+       the no-load operating point, the macro's extraction dips 90.9 mV
+       at the fast corner and 10 mOhm, against 72.3 mV in its row.
+     - Minor
+     - None, since the dip stays inside 150 mV. The datasheet names the
+       step's start and says that a step after a long idle dips further.
+     - Rows undershoot and macro_undershoot cover the step 1.1 ms after
+       start-up. No row steps from the operating point. The figures
+       of the failing case come from ``signoff sim`` runs at commit
+       6dafece of two decks that the project does not keep, one that
+       idles 30 ms at no load and one that steps from the operating
+       point.
+   * - X3
+     - The 50 mA line-step figures of the datasheet come from the five
+       leaf extractions. On the macro's extraction, at the slow corner,
+       the output dips 103.6 mV at 50 mA, against 68 mV on the leaves.
+     - Minor
+     - None, since the dip stays inside 150 mV. The datasheet says that
+       its figures are on the leaves and that the macro dips further.
+     - No row covers the line step at 50 mA. The macro's figure comes
+       from one ``signoff sim`` run at commit 6dafece of
+       ``benches/line_step.sp`` on the macro's extraction, and the
+       leaves' figure from the datasheet's run at commit 2d44420.

@@ -36,7 +36,7 @@ Every figure below comes from the run of `signoff run signoff/krest_idle.toml` t
 | phase_margin, probe at vout, 72 points | at least 45 deg | 55.0 deg | fast, 1 mA, 10 mOhm | layout | met |
 | phase_margin_gate, probe at the pass gate | at least 45 deg | 71.0 deg | tt, 3 uA, 10 mOhm | layout | met |
 | buffer_stability, gate overshoot | at most 20 % | 0.28 % | fast, 50 mA | layout | met |
-| undershoot, 0 to 50 mA in 1 us | at most 150 mV | 77.0 mV | tt, 10 mOhm | layout | met |
+| undershoot, 0 to 50 mA in 1 us, 1.1 ms after start-up | at most 150 mV | 77.0 mV | tt, 10 mOhm | layout | met |
 | overshoot, 50 to 0 mA in 1 us | at most 150 mV | 66.3 mV | slow, 10 mOhm | layout | met |
 | load_step_ring_mv, peak after the 0 to 50 mA step | at most 15 mV | 0 mV | every point | layout | met |
 | load_step_settle_us, into 18 mV after the step | at most 100 us | 32.2 us | slow, 300 mOhm | layout | met |
