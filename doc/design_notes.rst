@@ -1134,8 +1134,9 @@ In the sign-off run at commit 2d44420, with the floor, the load-step,
 line-step, load-burst and start-up rows moved by less than 1.3 mV or
 1.3 us from the run before at every corner, short_recovery by up to
 12 us (224 us at the typical corner against 214 us), the current limit's
-rows by up to 1.3 mA and the regulation rows by up to 0.02 %. The accuracy rows moved by up to 0.15 %
-(accuracy_high from 1.56 to 1.71 % at the slow corner), within the
+rows by up to 1.3 mA and the regulation rows by up to 0.02 %. The
+accuracy rows moved by up to 0.15 % (accuracy_high from 1.56 to 1.71 %
+at the slow corner), within the
 spread of a 3-sigma figure from 30 samples. The model's largest
 difference from the whole circuit rose from 0.008 to 0.070 mV at the
 fast corner, at 5.0 V and 1 uA and above, and its cause was not traced.

@@ -435,9 +435,10 @@ commit 2d44420, all of which passed.
    * - X2
      - The undershoot rows step the load 1.1 ms after start-up, while the
        damp node, with a tail of 70 to 140 pA at no load, still drifts for
-       some 30 ms, from 4.48 V to 3.94 V at the fast corner. Stepped from
-       the no-load operating point, the macro's extraction dips 90.9 mV
-       at the fast corner and 10 mOhm, against 72.3 mV in its row.
+       some 30 ms, from 4.48 V to 3.94 V at the fast corner on the five
+       leaves. Stepped from the no-load operating point, the macro's
+       extraction dips 90.9 mV at the fast corner and 10 mOhm, against
+       72.3 mV in its row.
      - Minor
      - None, since the dip stays inside 150 mV. The datasheet names the
        step's start and says that a step after a long idle dips further.
@@ -445,8 +446,8 @@ commit 2d44420, all of which passed.
        start-up. No row steps from the operating point. The figures
        of the failing case come from ``signoff sim`` runs at commit
        6dafece of two decks that the project does not keep, one that
-       idles 30 ms at no load and one that steps from the operating
-       point.
+       idles 30 ms at no load on the five leaves and one that steps the
+       macro's extraction from the operating point.
    * - X3
      - The 50 mA line-step figures of the datasheet come from the five
        leaf extractions. On the macro's extraction, at the slow corner,
