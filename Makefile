@@ -10,7 +10,7 @@ DRAWN = $(LEAVES) krest_idle
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 MERGED = build/extracted/krest_pass.merged.spice build/extracted/krest_idle.merged.spice
 
-.PHONY: setup layout pictures run test signoff datasheet rows ramp-10ms gain-corners floor-slow crossings
+.PHONY: setup layout implants pictures run test signoff datasheet rows ramp-10ms gain-corners floor-slow crossings
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,10 @@ build/gds/krest_idle.gds: $(LEAVES:%=build/gds/%.gds)
 
 build/lef/krest_idle.lef: build/gds/krest_idle.gds layout/lef.py layout/kit.py
 	$(PYTHON_EXE) layout/lef.py $< $@
+
+# n/psdm.9 on every drawn block, which neither of signoff's rule decks reports
+implants: $(LAYOUTS)
+	$(PYTHON_EXE) layout/implants.py $(LAYOUTS)
 
 # Magic's extractions of the pass and the macro with their parallel fingers merged, which the
 # configurations simulate in place of the 2000 separate pass fingers

@@ -1144,3 +1144,25 @@ With a 10 ms supply ramp at no load (``make ramp-10ms`` at the same
 commit) the output now peaks 1.13 to 1.46 % above its final value at the
 end of the soft start, against 0.66 to 1.04 % before, and still ends
 within 5 mV of 1.8 V.
+
+47. Tap corners outside the implant
+-----------------------------------
+
+The buffer's guard rings left the tap at seven outer ring corners outside
+nsdm and psdm, a 0.125 um square at each, against the kit's rule
+n/psdm.9 that all diffusion and tap lie under an implant. The macro holds
+the same seven through its buffer. The ring script drew each side's
+implant by growing the side's box by the implant margin, and a side drawn
+westward or southward had its first x or y above its second, so the
+growth shrank that implant along its length instead. Where two such sides
+meet, neither implant reached the corner. The script now orders each
+side's box before it draws the implant, which adds 0.44 um2 of implant at
+those corners and changes no other layer.
+
+The kit's KLayout deck has no rule n/psdm.9 and Magic's rules did not
+report the corners, so signoff's drc passed both layouts.
+``layout/implants.py`` merges diff and tap under each drawn block's top
+cell, takes away nsdm and psdm and lists every piece left. ``make
+implants`` runs it on the five leaves and the macro, and ``.ci/run`` runs
+that target. ``signoff/krest_buffer.toml`` plants the unordered ring as a
+fault, which the check reports with seven pieces.

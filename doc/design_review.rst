@@ -12,8 +12,9 @@ plan (recovery, supply edges and the drawn remainder), rows P1 to P6
 from the drawing of the pass device, the divider and the macro, and rows V1
 to V3 from the minor findings of the fifth version's review that the
 repairs of the drawn macro cover, row X1 from a crossing of the
-specification's ranges on the macro's extraction, and rows X2 and X3 from
-the datasheet's conditions. A row whose
+specification's ranges on the macro's extraction, rows X2 and X3 from
+the datasheet's conditions, and row L1 from a check of the layouts
+against a kit rule that signoff's drc does not hold. A row whose
 covering run is not met yet is listed in ``signoff/pending`` with its
 figure. Figures below without another source come from the sign-off runs
 of ``signoff/krest_idle.toml`` that ``.ci/run`` made on a clean clone, at
@@ -459,3 +460,14 @@ commit 2d44420, all of which passed.
        from one ``signoff sim`` run at commit 6dafece of
        ``benches/line_step.sp`` on the macro's extraction, and the
        leaves' figure from the datasheet's run at commit 2d44420.
+   * - L1
+     - The buffer's guard rings leave the tap at seven outer corners
+       outside nsdm and psdm, 0.125 um squares against the kit's rule
+       n/psdm.9, and the macro holds the same seven. Neither of signoff's
+       rule decks reports them.
+     - Major
+     - The ring script orders each side's box before it grows the
+       implant (design note 47).
+     - ``make implants`` in ``.ci/run`` checks all five leaves and the
+       macro, and the fault ``layout_buffer_ring_implant_short`` of
+       ``signoff/krest_buffer.toml`` plants the unordered ring.

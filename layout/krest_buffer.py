@@ -158,16 +158,22 @@ def ring(corners, kind):
             sign = 1 if xb > xa else -1
             x1, x2 = xa - sign * grow_a, xb + sign * grow_b
             y1, y2 = (ya - TAP, ya) if sign > 0 else (ya, ya + TAP)
-            along = (min(x1, x2) + 0.5, y1 + 0.06, max(x1, x2) - 0.5, y2 - 0.06)
         else:
             sign = 1 if yb > ya else -1
             y1, y2 = ya - sign * grow_a, yb + sign * grow_b
             x1, x2 = (xa, xa + TAP) if sign > 0 else (xa - TAP, xa)
-            along = (x1 + 0.06, min(y1, y2) + 0.5, x2 - 0.06, max(y1, y2) - 0.5)
+        # Order the side's box before the implant grows it, since a side drawn westward or southward
+        # has x1 above x2 or y1 above y2, and growing that pair shrinks the implant off the corner's tap.
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
         drawing.rect("tap", x1, y1, x2, y2)
         drawing.rect("met1", x1, y1, x2, y2)
         drawing.rect("psdm" if kind == "p" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
-        drawing.rect("li", min(x1, x2) + 0.06, min(y1, y2) + 0.06, max(x1, x2) - 0.06, max(y1, y2) - 0.06)
+        drawing.rect("li", x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+        if ya == yb:
+            along = (x1 + 0.5, y1 + 0.06, x2 - 0.5, y2 - 0.06)
+        else:
+            along = (x1 + 0.06, y1 + 0.5, x2 - 0.06, y2 - 0.5)
         drawing.cuts("licon", CUT, CUT_PITCH, *along)
         drawing.cuts("mcon", CUT, MCON_PITCH, *along)
     xs, ys = [x for x, _ in corners], [y for _, y in corners]

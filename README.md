@@ -88,7 +88,8 @@ make layout
 | `make setup` | Installs the Python packages of `requirements.txt` |
 | `make layout` | Draws the five leaves and the macro into `build/gds` from their scripts in `layout/`, writes the extractions of the pass and the macro with their parallel fingers merged into `build/extracted`, and writes the macro's LEF abstract into `build/lef/krest_idle.lef` |
 | `make run` | The main job: regulation, ground current, start-up, load step, stability and the model at the typical corner |
-| `make test` | The project's own tests, of the phase-margin and load-burst measurements, the macro's loop opening, the model, the datasheet scripts, the finger merge and the LEF writer |
+| `make test` | The project's own tests, of the phase-margin and load-burst measurements, the macro's loop opening, the model, the datasheet scripts, the finger merge, the LEF writer and the implant cover check |
+| `make implants` | Checks that all diffusion and tap of the five leaves and the macro lie under nsdm or psdm, the kit's rule n/psdm.9, which signoff's drc does not report |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every row at every corner |
 | `make datasheet` | The datasheet's curves, simulated into `build/datasheet` and plotted into `doc/` |
 | `make rows` | The datasheet's table of every row at every corner, from the last `make signoff` or `.ci/run` |
@@ -98,7 +99,7 @@ make layout
 | `make gain-corners` | The amplifier's no-load gain at the three corners |
 | `make floor-slow` | The buffer's gate floor at the slow corner |
 
-The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws and extracts the layouts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 55 minutes on 8 cores, of which the whole circuit's rows took 45.
+The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it uses, runs `make test`, draws and extracts the layouts, runs `make implants`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and its own time. The run above took 55 minutes on 8 cores, of which the whole circuit's rows took 45.
 
 ## Blocks
 
@@ -111,5 +112,5 @@ The results of the longer runs are in `doc/runs.rst`. `.ci/run` installs what it
 | krest_pass | vin gate vout sense_buffer sense_amp | 8 mm pfet_g5v0d10v5 pass and two 1/1000 sense devices, all in fingers of 4 x 0.55 um | extracted, fingers merged |
 | krest_divider | vout fb gnd | Six 1.2 MOhm res_xhigh_po units, 2 over 4, and a 3 pF feedforward MIM | extracted |
 
-Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`, `krest_pass.toml`, `krest_divider.toml`) with DRC, LVS and one row on that block alone. `signoff/krest_idle_macro.toml` checks the macro's DRC and its LVS against krest_idle, and simulates the extracted macro in rows of its own. Its stability bench, `benches/macro_stability.py`, opens the loop at vout in a copy of the extraction, since the macro has no break point of its own. Magic extracts each of the pass's 2000 fingers as a device, which made a whole-circuit run some ten times slower, so the configurations simulate Magic's extraction with its parallel fingers merged into one device of m fingers (`layout/merge_fingers.py`, design note 37).
+Every circuit is a hand-written SPICE subcircuit in `cells/`, and every bench a plain ngspice deck in `benches/`. The rows and corners are in `signoff/krest_idle.limits.toml`, a copy of the locked specification, and `signoff/krest_idle.toml` adds the benches, the model and noise command benches, the project's own rows and the planted faults. Each drawn block has its own configuration (`signoff/krest_amp.toml`, `krest_buffer.toml`, `krest_bias.toml`, `krest_pass.toml`, `krest_divider.toml`) with DRC, LVS and one row on that block alone. The kit's KLayout deck has no rule n/psdm.9, which asks that all diffusion and tap lie under nsdm or psdm, and Magic's rules passed tap corners outside the implant, so `layout/implants.py` checks that rule on every drawn block (design note 47). `signoff/krest_buffer.toml` plants a guard ring with short implants at its corners as a fault that this check must report. `signoff/krest_idle_macro.toml` checks the macro's DRC and its LVS against krest_idle, and simulates the extracted macro in rows of its own. Its stability bench, `benches/macro_stability.py`, opens the loop at vout in a copy of the extraction, since the macro has no break point of its own. Magic extracts each of the pass's 2000 fingers as a device, which made a whole-circuit run some ten times slower, so the configurations simulate Magic's extraction with its parallel fingers merged into one device of m fingers (`layout/merge_fingers.py`, design note 37).
 
