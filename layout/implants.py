@@ -13,9 +13,10 @@ import sys
 
 import klayout.db as db
 
-DIFF = (65, 20)
-TAP = (65, 44)
-IMPLANTS = ((93, 44), (94, 20))
+import kit
+
+ACTIVE = ("diff", "tap")
+IMPLANTS = ("nsdm", "psdm")
 SHOWN = 3
 
 
@@ -23,11 +24,14 @@ class ImplantError(Exception):
     pass
 
 
-def region(layout, cell, pair):
-    index = layout.find_layer(*pair)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+def region(layout, cell, names):
+    """The shapes of the named kit layers under a cell, through its whole hierarchy."""
+    shapes = db.Region()
+    for name in names:
+        index = layout.find_layer(*kit.LAYERS[name])
+        if index is not None:
+            shapes += db.Region(cell.begin_shapes_rec(index))
+    return shapes
 
 
 def uncovered(path):
@@ -41,13 +45,10 @@ def uncovered(path):
     if len(tops) != 1:
         raise ImplantError(f"{path}: {len(tops)} top cells, where one is expected")
     top = tops[0]
-    active = region(layout, top, DIFF) + region(layout, top, TAP)
+    active = region(layout, top, ACTIVE)
     if active.is_empty():
         raise ImplantError(f"{path}: no diffusion or tap to check")
-    implant = db.Region()
-    for pair in IMPLANTS:
-        implant += region(layout, top, pair)
-    pieces = (active.merged() - implant.merged()).each_merged()
+    pieces = (active - region(layout, top, IMPLANTS)).each_merged()
     return top.name, [piece.to_dtype(layout.dbu) for piece in pieces]
 
 

@@ -14,12 +14,12 @@ import kit  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "implants.py")
 
 
-def block(path, notch=False, bare_diff=False, child=False):
+def block(path, notch=False, bare_diff=False, child=False, bare_child=False):
     """An n tap ring side and a p diffusion, each under its implant, written to path.
 
     notch leaves a 0.125 um square of the tap's corner out of the nsdm, bare_diff
     adds a 1 x 0.5 um diffusion with no implant, and child puts the tap in a
-    leaf cell placed 10 um to the east.
+    leaf cell placed 10 um to the east, with no nsdm if bare_child.
     """
     drawing = kit.Drawing("block")
     drawing.rect("diff", 0, 0, 2, 1)
@@ -27,7 +27,8 @@ def block(path, notch=False, bare_diff=False, child=False):
     if child:
         leaf = drawing.layout.create_cell("leaf")
         leaf.shapes(drawing.index["tap"]).insert(db.DBox(0, 3, 4, 3.29))
-        leaf.shapes(drawing.index["nsdm"]).insert(db.DBox(-0.125, 2.875, 4.125, 3.415))
+        if not bare_child:
+            leaf.shapes(drawing.index["nsdm"]).insert(db.DBox(-0.125, 2.875, 4.125, 3.415))
         drawing.top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(10, 0))))
     else:
         drawing.rect("tap", 0, 3, 4, 3.29)
@@ -73,14 +74,7 @@ def test_bare_diffusion_is_found(tmp_path):
 def test_tap_in_a_placed_leaf_is_judged(tmp_path):
     _, pieces = implants.uncovered(block(tmp_path / "child.gds", child=True))
     assert pieces == []
-    drawing = kit.Drawing("block")
-    drawing.rect("diff", 0, 0, 2, 1)
-    drawing.rect("psdm", -0.125, -0.125, 2.125, 1.125)
-    leaf = drawing.layout.create_cell("leaf")
-    leaf.shapes(drawing.index["tap"]).insert(db.DBox(0, 3, 4, 3.29))
-    drawing.top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(db.DVector(10, 0))))
-    drawing.layout.write(str(tmp_path / "leaf_bare.gds"))
-    _, pieces = implants.uncovered(str(tmp_path / "leaf_bare.gds"))
+    _, pieces = implants.uncovered(block(tmp_path / "leaf_bare.gds", child=True, bare_child=True))
     assert len(pieces) == 1
     box = pieces[0].bbox()
     assert (box.left, box.bottom, box.right, box.top) == pytest.approx((10.0, 3.0, 14.0, 3.29))
